@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/tinsel_iq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
+
+.PHONY: deps typ corners mc pytest test lock clean
+
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+typ: deps
+	$(SIGNOFF) sim $(CONFIG) demod --corner tt --at flo=2.4e9
+
+corners: deps
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
+
+mc: deps
+	for bench in switch_dc lo_phase; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 || exit 1; done
+
+pytest: deps
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test: pytest
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "signoff/pending, the figures not met yet:"
+	@cat signoff/pending
+
+lock:
+	$(SIGNOFF) lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+tinsel-iq switch dc current, stimulus for the switch_dc command
+
+* the command adds the models, the cells, the probes and the transient
+vdd vdd 0 {vdd}
+iref vdd ibias 50u
+
+* rf pins held by the 200 ohm source, no tone
+rsp rfp 0 100
+rsn rfn 0 100
+
+vlop losp 0 pulse(0 {vdd} 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
+vlon losn 0 pulse({vdd} 0 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
+rlop losp lo2p 50
+rlon losn lo2n 50
+
+xdut rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0 tinsel_iq
+
+cip outip 0 2p
+rip outip 0 10k
+cin outin 0 2p
+rin outin 0 10k
+cqp outqp 0 2p
+rqp outqp 0 10k
+cqn outqn 0 2p
+rqn outqn 0 10k
+.end

@@ -1,0 +1,46 @@
+.subckt opamp inp inn outp outn sensep sensen vcm ibnload ibptail ibpout vdd vss
+
+* bias diodes
+xdiodetail ibptail ibptail vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ; 50 uA unit for the tail, cmfb and escape mirrors
+xdiodeout ibpout ibpout vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; 50 uA unit for the output sources
+xdiodeload ibnload ibnload vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 50 uA unit for the first-stage loads
+
+* input stage
+xtail tail ibptail vdd vdd sg13_lv_pmos w=960u l=2u ng=96 ; 600 uA, l=2u for rout, 0.2 V headroom at ss_cold
+xinputp firstp inp tail vdd sg13_lv_pmos w=1000u l=1u ng=100 ; weak inversion for 5 mS, 1000 um2 for 1/f
+xinputn firstn inn tail vdd sg13_lv_pmos w=1000u l=1u ng=100 ; weak inversion for 5 mS, 1000 um2 for 1/f
+xloadp firstp ibnload vss vss sg13_lv_nmos w=40u l=4u ng=5 ; 250 uA, low gm and large area for noise
+xloadn firstn ibnload vss vss sg13_lv_nmos w=40u l=4u ng=5 ; 250 uA, low gm and large area for noise
+xtrimp firstp cmdiode vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 50 uA under cmfb control, fast enough for the cm loop
+xtrimn firstn cmdiode vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 50 uA under cmfb control, fast enough for the cm loop
+
+* latch escape
+* With the inputs high the pair is off and the fixed loads hold the outputs at vdd. The cmfb
+* reference branch then carries its whole tail, escape falls and the pull-ups lift firstp and firstn.
+xescapesource escape ibptail vdd vdd sg13_lv_pmos w=30u l=2u ng=3 ; 19 uA, trips at 75 % of the cmfb tail
+xescapesink escape cmref vss vss sg13_lv_nmos w=2u l=2u ng=1 ; quarter of cmref, same finger as the diode
+xescapep firstp escape vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; outruns the 250 uA load at ss_cold
+xescapen firstn escape vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; outruns the 250 uA load at ss_cold
+
+* output stage
+xsourcep outp ibpout vdd vdd sg13_lv_pmos w=156u l=0.5u ng=26 ; 1.3 mA, includes 36 uA for the 10 kohm load
+xsourcen outn ibpout vdd vdd sg13_lv_pmos w=156u l=0.5u ng=26 ; 1.3 mA, includes 36 uA for the 10 kohm load
+xdriverp outp firstp vss vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 19 mS at 1.3 mA, shortest l for fT
+xdrivern outn firstn vss vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 19 mS at 1.3 mA, shortest l for fT
+
+* miller compensation
+xzerop firstp zerop vss rppd w=2u l=3u b=0 ; 425 ohm, left-half-plane zero near 350 MHz
+xzeron firstn zeron vss rppd w=2u l=3u b=0 ; 425 ohm, left-half-plane zero near 350 MHz
+xmillerp zerop outp cap_cmim w=28.5u l=28.5u ; 1.22 pF, gbw 400 MHz at ss_hot
+xmillern zeron outn cap_cmim w=28.5u l=28.5u ; 1.22 pF, gbw 400 MHz at ss_hot
+
+* common-mode feedback
+xsensep sensep cmsense vss rppd w=0.5u l=40u b=0 ; 21 kohm, same sense network as the gm cmfb
+xsensen sensen cmsense vss rppd w=0.5u l=40u b=0 ; 21 kohm, same sense network as the gm cmfb
+xcmtail cmtail ibptail vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ; 100 uA
+xcmsense cmdiode cmsense cmtail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; weak inversion for headroom at ss_cold
+xcmref cmref vcm cmtail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; matches xcmsense
+xcmdiode cmdiode cmdiode vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 1:1 with the trims
+xcmrefdiode cmref cmref vss vss sg13_lv_nmos w=8u l=2u ng=4 ; matches xcmdiode
+
+.ends opamp

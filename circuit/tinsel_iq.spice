@@ -1,0 +1,46 @@
+.subckt tinsel_iq rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd vss
+
+* bias and vcm
+xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
++ ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss bias
+
+* rf input, gm and quads
+xrf rfp rfn gnp gnn gpp gpn vdd vss ibnrfgate ibnrftail rf_input
+xcore gnp gnn gpp gpn vtaili vtailq ibngmi ibngmq loip loin loqp loqn bbip bbin bbqp bbqn vdd vss core
+xcmfbi bbip bbin vcm vtaili ibpcmfbi ibncmfbi vdd vss gm_cmfb
+xcmfbq bbqp bbqn vcm vtailq ibpcmfbq ibncmfbq vdd vss gm_cmfb
+xreplica vcm vgate ibnreplica vdd vss replica
+
+* tia
+xopampi bbip bbin outip outin outip outin vcm ibnloadi ibptaili ibpouti vdd vss opamp
+xfeedbacki bbip bbin outip outin vss feedback
+xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp
+xfeedbackq bbqp bbqn outqp outqn vss feedback
+
+* lo chain
+xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
+xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
+xdriverip ip in vgate loip vdd vss lo_driver
+xdriverin in ip vgate loin vdd vss lo_driver
+xdriverqp qp qn vgate loqp vdd vss lo_driver
+xdriverqn qn qp vgate loqn vdd vss lo_driver
+
+* wires between blocks
+xwbbip bbip vss cparasitic c=15f
+xwbbin bbin vss cparasitic c=15f
+xwbbqp bbqp vss cparasitic c=15f
+xwbbqn bbqn vss cparasitic c=15f
+xwloip loip vss cparasitic c=15f
+xwloin loin vss cparasitic c=15f
+xwloqp loqp vss cparasitic c=15f
+xwloqn loqn vss cparasitic c=15f
+xwip ip vss cparasitic c=20f
+xwin in vss cparasitic c=20f
+xwqp qp vss cparasitic c=20f
+xwqn qn vss cparasitic c=20f
+xwclkp clkp vss cparasitic c=10f
+xwclkn clkn vss cparasitic c=10f
+xwvgate vgate vss cparasitic c=30f
+xwvcm vcm vss cparasitic c=30f
+
+.ends tinsel_iq

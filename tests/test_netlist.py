@@ -1,0 +1,48 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tinsel_iq.netlist import NetlistError, far_end, flatten, parse_subcircuits, switches
+from tinsel_iq.switch_dc import GATE_NETS, BASEBAND_NETS, dc_average
+from tinsel_iq.measure import MeasurementError
+
+CASE = Path(__file__).parent / "cases" / "two_quads.spice"
+
+
+def test_switches_found_by_connectivity():
+    subcircuits = parse_subcircuits([CASE.read_text()])
+    devices = flatten(subcircuits, "tinsel_iq", "xdut")
+    found = switches(devices, GATE_NETS, BASEBAND_NETS)
+    assert len(found) == 8
+    assert all(device.path.startswith(("xdut.xqi.", "xdut.xqq.")) for device in found)
+    assert {far_end(device, BASEBAND_NETS) for device in found} == \
+        {"xdut.gi1", "xdut.gi2", "xdut.gq1", "xdut.gq2"}
+    sense = [device for device in devices if device.path == "xdut.xsense"]
+    assert sense and sense[0] not in found
+
+
+def test_probe_name_and_continuation():
+    devices = flatten(parse_subcircuits([CASE.read_text()]), "tinsel_iq", "xdut")
+    switch = next(device for device in devices if device.path == "xdut.xqi.xs4")
+    assert switch.nets == ["xdut.gi2", "xdut.loip", "xdut.bbin", "vss"]
+    assert switch.probe("ids") == "@n.xdut.xqi.xs4.nsg13_lv_nmos[ids]"
+
+
+def test_netlist_faults_fail():
+    with pytest.raises(NetlistError, match="no .ends"):
+        parse_subcircuits([".subckt a x y\nxn x y 0 0 sg13_lv_nmos\n"])
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        flatten({}, "tinsel_iq")
+    subcircuits = parse_subcircuits([CASE.read_text()])
+    with pytest.raises(NetlistError, match="ports"):
+        flatten(subcircuits, "quad", "xq", ["a", "b"])
+
+
+def test_dc_average_known_answer():
+    time = np.linspace(0, 20e-9, 20001)
+    current = 80e-6 + 2e-3 * np.sin(2 * np.pi * 2.4e9 * time)
+    assert dc_average(time, current, 5e-9, 15e-9) == pytest.approx(80e-6, abs=1e-7)
+    assert dc_average(time, -current, 5e-9, 15e-9) == pytest.approx(-80e-6, abs=1e-7)
+    with pytest.raises(MeasurementError):
+        dc_average(time, current, 15e-9, 25e-9)

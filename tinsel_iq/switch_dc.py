@@ -1,0 +1,115 @@
+"""DC current of every mixer switch, found by connectivity in the simulated netlist.
+
+Runs as a sign-off command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, wraps the
+stimulus of bench/switch_dc.sp around them, probes the switches and the Gm branches that it
+finds, and prints idc_pct, the largest switch DC current over its Gm branch current.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tinsel_iq.measure import MeasurementError, check_run_log, read_wrdata, worst_switch
+from tinsel_iq.netlist import NetlistError, far_end, flatten, parse_subcircuits, read_texts, switches
+
+STIMULUS = Path("bench/switch_dc.sp")
+UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/tinsel_iq.spice")]
+GATE_NETS = {f"xdut.{name}" for name in ("loip", "loin", "loqp", "loqn")}
+BASEBAND_NETS = {f"xdut.{name}" for name in ("bbip", "bbin", "bbqp", "bbqn")}
+SETTLE_S = 30e-9
+WINDOW_CYCLES = 24
+
+
+def dc_average(time, values, start, stop):
+    """Mean of values over [start, stop] by trapezoids on the simulator's own steps."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
+
+
+def find_probes(netlist_paths):
+    subcircuits = parse_subcircuits(read_texts(netlist_paths))
+    devices = flatten(subcircuits, "tinsel_iq", "xdut", None)
+    found = switches(devices, GATE_NETS, BASEBAND_NETS)
+    if len(found) != 8:
+        raise NetlistError(f"found {len(found)} mixer switches, expected 8")
+
+    branches = {}
+    for switch in found:
+        node = far_end(switch, BASEBAND_NETS)
+        if node in branches:
+            continue
+        pair = [device for device in devices if device.model == "sg13_lv_nmos"
+                and device.drain == node and device not in found]
+        if not pair:
+            raise NetlistError(f"no Gm NMOS device drives {node}")
+        branches[node] = pair
+    if len(branches) != 4:
+        raise NetlistError(f"the switches reach {len(branches)} Gm outputs, expected 4")
+    return found, branches
+
+
+def build_deck(header, netlist, stimulus_text, vectors, stop):
+    body = stimulus_text.splitlines()[1:]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    lines = ["switch_dc command deck", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path.resolve()}" for path in UPPER_LEVELS]
+    lines += body
+    lines += [f".save {vector}" for vector in vectors]
+    lines += [f".tran 2p {stop:.6g}", ".control", "run",
+              "wrdata switch_dc.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        flo = float(os.environ["SIGNOFF_FLO"])
+    except (KeyError, ValueError) as error:
+        print(f"switch_dc: missing or bad sign-off variable {error}", file=sys.stderr)
+        return 2
+
+    try:
+        found, branches = find_probes([netlist] + UPPER_LEVELS)
+        start = SETTLE_S
+        stop = start + WINDOW_CYCLES / flo
+        vectors = [device.probe("ids") for device in found]
+        vectors += [device.probe("ids") for pair in branches.values() for device in pair]
+        deck = workdir / "switch_dc_run.sp"
+        deck.write_text(build_deck(header, netlist, STIMULUS.read_text(), vectors, stop))
+
+        log = workdir / "switch_dc_run.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if result.returncode != 0 or "error" in log.read_text(errors="replace").lower():
+            raise MeasurementError(f"ngspice failed, see {log}")
+        check_run_log(log)
+
+        time, waves = read_wrdata(workdir / "switch_dc.txt", vectors)
+        currents = {device.path: dc_average(time, waves[device.probe("ids")], start, stop)
+                    for device in found}
+        branch_current = {node: sum(abs(dc_average(time, waves[device.probe("ids")], start, stop))
+                                    for device in pair)
+                          for node, pair in branches.items()}
+        worst, share = worst_switch(
+            currents, {device.path: branch_current[far_end(device, BASEBAND_NETS)] for device in found})
+    except (MeasurementError, NetlistError, OSError) as error:
+        print(f"switch_dc: {error}", file=sys.stderr)
+        return 2
+
+    print(f"switch_dc: worst switch {worst}")
+    print(f"idc_pct = {share:.6g}")
+    print(f"ibranch_ma = {min(branch_current.values()) * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
