@@ -1,11 +1,16 @@
 .subckt divider clkp clkn ip in qp qn ibn vdd vss
-xdiode ibn ibn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-xcouplep clkp phasep cap_cmim w=10u l=10u
-xcouplen clkn phasen cap_cmim w=10u l=10u
-xbiasp phasep ibn vss rppd w=0.5u l=20u b=0
-xbiasn phasen ibn vss rppd w=0.5u l=20u b=0
+* clock gate bias, near threshold
+xdiode ibn ibn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; 33 uA/um, same l as the clock devices
 
+* clock coupling
+xcouplep clkp phasep cap_cmim w=10u l=10u ; 150 fF, about seven times the two clock gates
+xcouplen clkn phasen cap_cmim w=10u l=10u ; 150 fF, about seven times the two clock gates
+xbiasp phasep ibn vss rppd w=0.5u l=20u b=0 ; 10 kohm, 1.8 ns with the coupling cap
+xbiasn phasen ibn vss rppd w=0.5u l=20u b=0 ; 10 kohm, 1.8 ns with the coupling cap
+
+* q tracks on clkp, i on clkn, so q leads i by a quarter lo period
 xlatchq in ip phasep phasen qp qn vdd vss cml_latch
 xlatchi qp qn phasen phasep ip in vdd vss cml_latch
+
 .ends divider

@@ -46,3 +46,15 @@ def test_dc_average_known_answer():
     assert dc_average(time, -current, 5e-9, 15e-9) == pytest.approx(-80e-6, abs=1e-7)
     with pytest.raises(MeasurementError):
         dc_average(time, current, 15e-9, 25e-9)
+
+
+def test_switch_dc_deck_wraps_stimulus():
+    from tinsel_iq.switch_dc import build_deck
+    stimulus = "title line\nvdd vdd 0 {vdd}\nxdut a b tinsel_iq\n.end\n"
+    deck = build_deck("/run/header.spice", "/run/cells.spice", stimulus,
+                      ["@n.xdut.xs1.nsg13_lv_nmos[ids]"], 40e-9)
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "title line" not in deck and deck.count(".end\n") == 1
+    assert ".save @n.xdut.xs1.nsg13_lv_nmos[ids]" in lines
+    assert any(line.startswith(".tran") and line.endswith("4e-08") for line in lines)

@@ -61,7 +61,7 @@ def build_deck(header, netlist, stimulus_text, vectors, stop):
     lines += [f".include {path.resolve()}" for path in UPPER_LEVELS]
     lines += body
     lines += [f".save {vector}" for vector in vectors]
-    lines += [f".tran 2p {stop:.6g}", ".control", "run",
+    lines += [f".tran 5p {stop:.6g}", ".control", "run",
               "wrdata switch_dc.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
