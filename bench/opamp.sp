@@ -131,16 +131,37 @@ let gbw_mhz = 10*10^(gain10m/20)
 foreach copy s o h
   meas ac phase_dm_$copy find phdm_$copy when dbdm_$copy=0 fall=1
   meas ac phase_cm_$copy find phcm_$copy when dbcm_$copy=0 fall=1
-  meas ac f180_dm_$copy when phdm_$copy=-180 fall=1
-  meas ac f180_cm_$copy when phcm_$copy=-180 fall=1
-  meas ac gain180_dm_$copy find dbdm_$copy at=f180_dm_$copy
-  meas ac gain180_cm_$copy find dbcm_$copy at=f180_cm_$copy
 end
 let pm_dm_deg = 180+min(phase_dm_s, min(phase_dm_o, phase_dm_h))
 let pm_cm_deg = 180+min(phase_cm_s, min(phase_cm_o, phase_cm_h))
-let gm_dm_db = -max(gain180_dm_s, max(gain180_dm_o, gain180_dm_h))
-let gm_cm_db = -max(gain180_cm_s, max(gain180_cm_o, gain180_cm_h))
-print gbw_mhz pm_dm_deg pm_cm_deg gm_dm_db gm_cm_db
+print gbw_mhz pm_dm_deg pm_cm_deg
+
+* gain margins at every -180 degree crossing of the phase, the lowest of the three copies
+foreach loop dm cm
+  let margin = 1000
+  foreach copy s o h
+    let ldb = db{$loop}_$copy
+    let phase = ph{$loop}_$copy
+    let turns = floor((phase + 180)/360)
+    let points = length(turns) - 1
+    let k = 0
+    while k lt points
+      if turns[k] ne turns[k+1]
+        let share = (360*max(turns[k], turns[k+1]) - 180 - phase[k])/(phase[k+1] - phase[k])
+        let crossing = -(ldb[k] + share*(ldb[k+1] - ldb[k]))
+        if crossing lt margin
+          let margin = crossing
+        end
+      end
+      let k = k + 1
+    end
+  end
+  if margin lt 1000
+    echo "gm_{$loop}_db = $&margin"
+  else
+    echo "no -180 degree crossing of the $loop loop phase in the sweep, gm_{$loop}_db not printed"
+  end
+end
 
 * input-referred noise of the unity-feedback copy; the 1/f corner assumes a 1/f slope
 alterparam noisy=1

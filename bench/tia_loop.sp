@@ -200,5 +200,50 @@ foreach loop dm cm
     echo "fc_{$loop}_mhz = $&fc_mhz"
   end
 end
+* gain margins at every -180 degree crossing of the phase, the lower of the two states for each loop
+foreach loop dm cm
+  let gm_db = 1000
+  let f180_mhz = 0
+  let crossings = 0
+  foreach state stopped held
+    let ldb = db(t{$loop}$state)
+    let phase = 180/pi*cph(t{$loop}$state)
+    let turns = floor((phase + 180)/360)
+    let lfreq = ln(real(frequency))
+    let points = length(ldb) - 1
+    let margin = 1000
+    let f180 = 0
+    let k = 0
+    while k lt points
+      if turns[k] ne turns[k+1]
+        let target = 360*max(turns[k], turns[k+1]) - 180
+        let share = (target - phase[k])/(phase[k+1] - phase[k])
+        let crossing = -(ldb[k] + share*(ldb[k+1] - ldb[k]))
+        if crossing lt margin
+          let margin = crossing
+          let f180 = exp(lfreq[k] + share*(lfreq[k+1] - lfreq[k]))/1e6
+        end
+      end
+      let k = k + 1
+    end
+    if margin lt 1000
+      echo "gm_{$loop}_{$state}_db = $&margin"
+      echo "f180_{$loop}_{$state}_mhz = $&f180"
+      if margin lt gm_db
+        let gm_db = margin
+        let f180_mhz = f180
+      end
+      let crossings = crossings + 1
+    else
+      echo "no -180 degree crossing of the $loop loop phase with the lo $state in the sweep, so no gain margin for that state"
+    end
+  end
+  if crossings gt 0
+    echo "gm_{$loop}_db = $&gm_db"
+    echo "f180_{$loop}_mhz = $&f180_mhz"
+  else
+    echo "no -180 degree crossing of the $loop loop phase in either state, gm_{$loop}_db not printed"
+  end
+end
 .endc
 .end

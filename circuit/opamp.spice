@@ -29,14 +29,20 @@ xdriverp outp firstp vss vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 19 mS at 1.3 mA
 xdrivern outn firstn vss vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 19 mS at 1.3 mA, shortest l for fT
 
 * miller compensation
-xzerop firstp zerop vss rppd w=2u l=3u b=0 ; 425 ohm, left-half-plane zero near 350 MHz
-xzeron firstn zeron vss rppd w=2u l=3u b=0 ; 425 ohm, left-half-plane zero near 350 MHz
+* Above the zero the loop gain flattens near beta*gm1*(rz - 1/gm2), so rz is held low enough
+* to keep it under 0.5 up to the -180 degree crossing, which the loop reaches in the lo range.
+xzerop firstp zerop vss rppd w=2u l=1.7u b=0 ; 254 ohm, zero near 650 MHz, 6 dB gain margin
+xzeron firstn zeron vss rppd w=2u l=1.7u b=0 ; 254 ohm, zero near 650 MHz, 6 dB gain margin
 xmillerp zerop outp cap_cmim w=28.5u l=28.5u ; 1.22 pF, gbw 400 MHz at ss_hot
 xmillern zeron outn cap_cmim w=28.5u l=28.5u ; 1.22 pF, gbw 400 MHz at ss_hot
 
 * common-mode feedback
 xsensep sensep cmsense vss rppd w=0.5u l=40u b=0 ; 21 kohm, same sense network as the gm cmfb
 xsensen sensen cmsense vss rppd w=0.5u l=40u b=0 ; 21 kohm, same sense network as the gm cmfb
+* The bypass caps carry the output cm past the pole of the sense resistors and the cmsense
+* gate. At dc the sense is the resistors alone, as in the gm cmfb.
+xbypassp sensep cmsense cap_cmim w=14u l=14u ; 300 fF, for cm phase margin
+xbypassn sensen cmsense cap_cmim w=14u l=14u ; 300 fF, for cm phase margin
 xcmtail cmtail ibptail vdd vdd sg13_lv_pmos w=160u l=2u ng=16 ; 100 uA
 xcmsense cmdiode cmsense cmtail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; weak inversion for headroom at ss_cold
 xcmref cmref vcm cmtail vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; matches xcmsense

@@ -38,3 +38,57 @@ PMOS mirrors out of headroom at ss_cold
 
 False operating point in the core bench
    A 1 GΩ feed that broke the loop for the operating point, with the gate leakage of the 750 µm tail, left the outputs at 0 V. A 1 MΩ feed fixed it.
+
+Power-up of the Gm gate bias
+   The first power-up run at tt left the Gm outputs at the rail for the whole 400 ns run, with the LO running and stopped. The rf_input bias resistors of 10 kΩ and the coupling capacitors of 32 pF and 51 pF gave time constants of 320 ns and 510 ns, and the NMOS pair stayed off while the PMOS tail pulled the outputs up. The resistors were cut to 2 kΩ, which still leaves the corner at 2.5 MHz. The bias generators then limited the charging, since each must charge 64 pF or 102 pF from 50 µA, and the run still failed at 700 ns.
+
+TIA
+---
+
+Op-amp latched at the operating point
+   With its inputs following its outputs through Rf, the PMOS input pair could cut off while the fixed NMOS loads held the outputs at vdd, a second stable state. A latch-escape comparator on the CMFB reference branch now pulls the first-stage outputs up when that branch carries more than 75 % of its tail. In normal operation it carries about 3 nA.
+
+Earlier escape circuits
+   A clamp from the tail gated by vcm was too weak, because the tail has little headroom. An NMOS on the sense node that pulled the load bias down made a new stable state at 0.8 V at ss_cold. A flag inverter made gmin and source stepping fail, so that ngspice fell back to a transient operating point.
+
+CMFB pair short of headroom at ss_cold
+   At 20 µm the CMFB pair needed 0.66 V of source-gate voltage and the escape could not trip. At 40 µm it runs in weak inversion.
+
+Escape comparator without a decision
+   An escape sink 0.8 µm wide mirrored only 80 % of the intended ratio. It now has the same 2 µm finger as its diode, with the threshold at 75 %, and its pull-ups are 16/0.13 µm, where 8/0.5 µm gave 171 µA against a 200 µA load at ss_cold.
+
+Common-mode loop that read −180° at DC
+   Broken inside the CMFB, the loop showed a positive path from the output CM through Rf, the inputs and the tail, with a gain of 6 to 23 of its own. The sense resistors now have pins of their own (sensep, sensen), tied to the outputs in the top level, and both TIA loops are broken at the outputs.
+
+Low common-mode loop gain
+   A tail of L = 0.5 µm left 14 dB of CM loop gain. At L = 2 µm the gain is adequate.
+
+Miller zero resistor
+   At 260 Ω the product gm1·Rz exceeded 1 and the loop gain levelled off above 0 dB. At 1/gm2 the margin was 7°. Rz trades phase margin at ff_hot against gain margin at ss_cold, and 425 Ω was chosen.
+
+Longer input pair
+   An input pair of L = 1.5 µm pulled the crossover down toward the Rf·Cf zero at 30 MHz and the margin fell to 44°. The pair went back to L = 1 µm.
+
+.noise in a bench
+   .meas does not work on noise plots, plot names move after ``reset``, and .noise stops when its input source has no AC value. The op-amp bench takes a two-point linear noise sweep, reads the values by index, and gives the source ``ac {noisy}``.
+
+LO chain
+--------
+
+Divider held balanced
+   The level converter input is AC-coupled, so at the operating point both clocks are equal and the divider sits at its balanced state, which a symmetric netlist can keep for the whole run (0.3 mV of gate swing at ss_hot). The lo_phase bench injects a 100 ps, 50 µA pulse into ip at the start, standing in for the noise that starts a real divider.
+
+Clock pair that did not steer
+   A 0.4 V clock swing hung from vdd left the off clock device 0.64 V above the tail node, and the divider followed the clock. The clock low level must sit below the tail node plus a threshold.
+
+Stacked latch starved at ss
+   Data pair, clock pair and tail mirror did not fit under 1.08 V, the tail ran in triode at 0.04 to 0.09 V, and the swing was 0.2 V at 5 GHz. The clock devices became the tail, AC-coupled and biased from the reference diode.
+
+Divider slew-limited at 5 GHz
+   With 720 Ω loads the swing was 0.2 to 0.3 V. Loads of 1.23 kΩ at the same current fixed it.
+
+First driver stage at ss_cold
+   A self-biased AC-coupled inverter gave only 0.25 to 0.82 V out at 2.5 GHz from a ±0.26 V input. The NMOS and PMOS gates of the first stage are now coupled separately, each biased a little above its own threshold by a diode.
+
+LO quadrature phase error over mismatch
+   The first divider puts the clock devices in the place of the tail, so their threshold sets the latch current, and 10 mV on one clock device moves the phase 2.67°. Over 30 samples at tt the phase error was 5.9° at 3 sigma against 2°, with about 4.8° from the divider and 3.4° from the four drivers.

@@ -107,6 +107,12 @@ Constraints
    * - Gm CMFB input
      - Vsg + tail Vdsat ≤ vdd − vcm
      - 0.706 V against 0.756 V
+   * - op-amp input pair
+     - Vsg + tail saturation ≤ vdd − vcm
+     - the tail node sits at 0.877 V, which leaves the tail 0.20 V of source-drain voltage
+   * - first LO driver stage
+     - full swing although Vtn + |Vtp| is near 1.18 V at −40 °C
+     - the NMOS and PMOS gates are coupled apart, each biased just above its own threshold; the gate swing is 1.02 V at 2.5 GHz LO
    * - switch gate peak
      - VGS ≤ 1.65 V at the fast corner
      - 1.59 V at ff and −40 °C
