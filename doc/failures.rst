@@ -72,6 +72,12 @@ Longer input pair
 .noise in a bench
    .meas does not work on noise plots, plot names move after ``reset``, and .noise stops when its input source has no AC value. The op-amp bench takes a two-point linear noise sweep, reads the values by index, and gives the source ``ac {noisy}``.
 
+Differential gain margin of 3.3 dB at ss_cold
+   Above the Miller zero the TIA loop gain flattened near β·gm1·(Rz − 1/gm2), about 0.75 with Rz = 425 Ω, and held there until the phase crossed −180° at 700 to 830 MHz. Rz went down to 254 Ω, which moves the zero to about 650 MHz and gives at least 7 dB of gain margin, for about 6° of phase margin at ff_hot.
+
+TIA common-mode margin of 55.1° at ss_cold
+   The sense resistors and the gate of the CMFB pair made a pole inside the common-mode loop. A 296 fF capacitor across each sense resistor carries the output common mode past it and gives at least 64°. At DC the sense is still the two resistors, so the offset of the TIA loop still matches that of the Gm loop.
+
 LO chain
 --------
 

@@ -58,3 +58,24 @@ def test_switch_dc_deck_wraps_stimulus():
     assert "title line" not in deck and deck.count(".end\n") == 1
     assert ".save @n.xdut.xs1.nsg13_lv_nmos[ids]" in lines
     assert any(line.startswith(".tran") and line.endswith("4e-08") for line in lines)
+
+
+def test_switch_dc_fails_without_signoff_variables(monkeypatch, capsys):
+    from tinsel_iq import switch_dc
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_FLO"):
+        monkeypatch.delenv(name, raising=False)
+    assert switch_dc.main() != 0
+    assert "missing" in capsys.readouterr().err
+
+
+def test_switch_dc_fails_on_a_netlist_without_switches(monkeypatch, tmp_path, capsys):
+    from tinsel_iq import switch_dc
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tinsel_iq a b\nxn a b 0 0 sg13_lv_nmos w=1u l=1u\n.ends tinsel_iq\n")
+    monkeypatch.setattr(switch_dc, "UPPER_LEVELS", [])
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", "2.4e9")
+    assert switch_dc.main() != 0
+    assert "found 0 mixer switches" in capsys.readouterr().err
