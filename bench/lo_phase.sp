@@ -1,21 +1,27 @@
-lo_phase: level converter, divider and four lo drivers into the switch gates
+lo_phase: level converter, divider and four lo drivers into both quads
 .param flo=2.4e9
 .param settle=20n cycles=4
 .param tmeas='settle'
 .param tstop='settle + cycles/flo'
 
+.include circuit/bias.spice
+.include circuit/replica.spice
+.include circuit/quad.spice
 .include circuit/level_converter.spice
 .include circuit/cml_latch.spice
 .include circuit/divider.spice
 .include circuit/lo_driver.spice
 
-* supplies and references
+* supplies and host reference
 vsupply vdd 0 {vdd}
 vvss vss 0 0
-vvcm vcm 0 {0.3*vdd}
-vvgate vgate 0 {0.3*vdd + 0.55}
-iconverter vdd ibnconverter 50u
-idivider vdd ibndivider 50u
+vsupplybias vddbias 0 {vdd}
+ihost vddbias ibias 50u
+
+* bias block and replica as the top level connects them, on their own supply
+xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
++ ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vddbias vss bias
+xreplica vcm vgate ibnreplica vddbias vss replica
 
 * 2flo from 50 ohm a side, 25 ps edges
 vlo2p sourcep 0 pulse(0 {vdd} 0 25p 25p {0.25/flo - 25p} {0.5/flo})
@@ -24,12 +30,12 @@ rlo2p sourcep lo2p 50
 rlo2n sourcen lo2n 50
 
 * lo chain
-xconverter lo2p lo2n clkp clkn ibnconverter vdd vss level_converter
+xconverter lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverip ip in vgate loip vdd vss lo_driver
-xdriverin in ip vgate loin vdd vss lo_driver
-xdriverqp qp qn vgate loqp vdd vss lo_driver
-xdriverqn qn qp vgate loqn vdd vss lo_driver
+xdriverip ip in vgate loip lonbias lopbias vdd vss lo_driver
+xdriverin in ip vgate loin lonbias lopbias vdd vss lo_driver
+xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
 
 * wires between blocks
 xwirelo2p lo2p vss cparasitic c=20f
@@ -40,27 +46,22 @@ xwireip ip vss cparasitic c=20f
 xwirein in vss cparasitic c=20f
 xwireqp qp vss cparasitic c=20f
 xwireqn qn vss cparasitic c=20f
-
-* stand-in switch load, until the quads replace it
-xswitchip1 vcm loip vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswitchip2 vcm loip vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
+xwirevgate vgate vss cparasitic c=30f
+xwirevcm vcm vss cparasitic c=30f
 xwireloip loip vss cparasitic c=20f
-xswitchin1 vcm loin vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswitchin2 vcm loin vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
 xwireloin loin vss cparasitic c=20f
-xswitchqp1 vcm loqp vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswitchqp2 vcm loqp vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
 xwireloqp loqp vss cparasitic c=20f
-xswitchqn1 vcm loqn vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswitchqn2 vcm loqn vcm vss sg13_lv_nmos w=40u l=0.13u ng=20
 xwireloqn loqn vss cparasitic c=20f
+xwirenbias lonbias vss cparasitic c=20f
+xwirepbias lopbias vss cparasitic c=20f
 
-* The operating point finds the divider balanced, and a perfectly symmetric
-* netlist can stay there, so a short pulse into ip starts it.
-ikick vss ip pulse(0 50u 0 20p 20p 100p)
+* both quads, their channels held at vcm as the gm outputs and tia inputs hold them
+echannel channel 0 vcm 0 1
+xquadi channel channel loip loin channel channel vss quad
+xquadq channel channel loqp loqn channel channel vss quad
 
 .options method=gear reltol=1e-4
-.tran 1p {tstop}
+.tran 3p {tstop}
 .save v(loip) v(loin) v(loqp) v(loqn) v(xdivider.phasep) v(xdivider.phasen) i(vsupply)
 
 * fundamentals of the differential i and q gate voltages
@@ -91,7 +92,7 @@ ikick vss ip pulse(0 50u 0 20p 20p 100p)
 .meas tran high3 param='fall3 - rise3 + (fall3 < rise3 ? 0.5/flo : 0)'
 .meas tran duty_pct param='100*(high1 + high3)*flo'
 
-* supply, with both 50 uA references
+* lo chain supply alone, the bias block and replica sit on vsupplybias
 .meas tran isupply avg i(vsupply) from={tmeas} to={tstop}
 .meas tran idd_ma param='-1000*isupply'
 .end

@@ -15,7 +15,7 @@ tinsel-iq tia loop margins, i path, differential and common mode, lo stopped and
 .param dmv=1 dmi=0 cmv=0 cmi=0
 
 * top level with the i feedback and sense nets split for the probes and the i lo drivers outside
-.subckt demodulator rfp rfn lo2p lo2n ibias outip outin outqp outqn ip in vgate loip loin returnip returnin senseip sensein vdd vss
+.subckt demodulator rfp rfn lo2p lo2n ibias outip outin outqp outqn ip in vgate loip loin returnip returnin senseip sensein lonbias lopbias vdd vss
 xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
 + ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss bias
 xrf rfp rfn gnp gnn gpp gpn vdd vss ibnrfgate ibnrftail rf_input
@@ -29,8 +29,8 @@ xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss 
 xfeedbackq bbqp bbqn outqp outqn vss feedback
 xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverqp qp qn vgate loqp vdd vss lo_driver
-xdriverqn qn qp vgate loqn vdd vss lo_driver
+xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
 xwbbip bbip vss cparasitic c=15f
 xwbbin bbin vss cparasitic c=15f
 xwbbqp bbqp vss cparasitic c=15f
@@ -46,6 +46,8 @@ xwqn qn vss cparasitic c=20f
 xwclkp clkp vss cparasitic c=10f
 xwclkn clkn vss cparasitic c=10f
 xwvgate vgate vss cparasitic c=30f
+xwlonbias lonbias vss cparasitic c=20f
+xwlopbias lopbias vss cparasitic c=20f
 xwvcm vcm vss cparasitic c=30f
 .ends demodulator
 
@@ -59,9 +61,9 @@ rstoppedlop lo2pstopped 0 50
 rstoppedlon lo2nstopped 0 50
 
 xstopped rfpstopped rfnstopped lo2pstopped lo2nstopped ibiasstopped outipstopped outinstopped outqpstopped outqnstopped
-+ ipstopped instopped vgatestopped loipstopped loinstopped returnstoppedp returnstoppedn sensestoppedp sensestoppedn vdd 0 demodulator
-xdriveripstopped ipstopped instopped vgatestopped loipstopped vdd 0 lo_driver
-xdriverinstopped instopped ipstopped vgatestopped loinstopped vdd 0 lo_driver
++ ipstopped instopped vgatestopped loipstopped loinstopped returnstoppedp returnstoppedn sensestoppedp sensestoppedn lonbiasstopped lopbiasstopped vdd 0 demodulator
+xdriveripstopped ipstopped instopped vgatestopped loipstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
+xdriverinstopped instopped ipstopped vgatestopped loinstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
 
 * probe pairs at the op-amp outputs: feedback side, then cmfb sense side
 vreturnstoppedp returnstoppedp outipstopped dc 0 ac {dmv}
@@ -91,7 +93,7 @@ rheldlop lo2pheld 0 50
 rheldlon lo2nheld 0 50
 
 xheld rfpheld rfnheld lo2pheld lo2nheld ibiasheld outipheld outinheld outqpheld outqnheld
-+ ipheld inheld vgateheld loipheld loinheld returnheldp returnheldn senseheldp senseheldn vdd 0 demodulator
++ ipheld inheld vgateheld loipheld loinheld returnheldp returnheldn senseheldp senseheldn lonbiasheld lopbiasheld vdd 0 demodulator
 bloipheld loipheld 0 v = v(vgateheld) + {vdd/2}
 bloinheld loinheld 0 v = v(vgateheld) - {vdd/2}
 

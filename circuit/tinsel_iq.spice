@@ -20,10 +20,10 @@ xfeedbackq bbqp bbqn outqp outqn vss feedback
 * lo chain
 xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverip ip in vgate loip vdd vss lo_driver
-xdriverin in ip vgate loin vdd vss lo_driver
-xdriverqp qp qn vgate loqp vdd vss lo_driver
-xdriverqn qn qp vgate loqn vdd vss lo_driver
+xdriverip ip in vgate loip lonbias lopbias vdd vss lo_driver
+xdriverin in ip vgate loin lonbias lopbias vdd vss lo_driver
+xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
 
 * wires between blocks
 xwbbip bbip vss cparasitic c=15f
@@ -41,6 +41,8 @@ xwqn qn vss cparasitic c=20f
 xwclkp clkp vss cparasitic c=10f
 xwclkn clkn vss cparasitic c=10f
 xwvgate vgate vss cparasitic c=30f
+xwlonbias lonbias vss cparasitic c=20f
+xwlopbias lopbias vss cparasitic c=20f
 xwvcm vcm vss cparasitic c=30f
 
 .ends tinsel_iq

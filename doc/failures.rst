@@ -40,7 +40,19 @@ False operating point in the core bench
    A 1 GΩ feed that broke the loop for the operating point, with the gate leakage of the 750 µm tail, left the outputs at 0 V. A 1 MΩ feed fixed it.
 
 Power-up of the Gm gate bias
-   The first power-up run at tt left the Gm outputs at the rail for the whole 400 ns run, with the LO running and stopped. The rf_input bias resistors of 10 kΩ and the coupling capacitors of 32 pF and 51 pF gave time constants of 320 ns and 510 ns, and the NMOS pair stayed off while the PMOS tail pulled the outputs up. The resistors were cut to 2 kΩ, which still leaves the corner at 2.5 MHz. The bias generators then limited the charging, since each must charge 64 pF or 102 pF from 50 µA, and the run still failed at 700 ns.
+   The first power-up run at tt left the Gm outputs at the rail for the whole 400 ns run, with the LO running and stopped. The rf_input bias resistors of 10 kΩ and the coupling capacitors of 32 pF and 51 pF gave time constants of 320 ns and 510 ns, and each 50 µA bias copy had to charge 64 pF or 102 pF, so the NMOS pair stayed off while the PMOS tail pulled the outputs up. The bias copies now serve as references on small capacitors, a buffer with a strong pull-up drives each gate-bias net, and the bias resistors are 1 kΩ, which puts the high-pass corner at 3 to 6 MHz.
+
+NMOS gate bias overshoot
+   With the buffer's compensation capacitor to vss, the pull-up acted before the bias block's reference was up, and the NMOS gates overshot to 0.61 V. The capacitor (0.9 pF) now goes to vdd, which holds the pull-up off until then.
+
+PMOS gate-bias buffer offset
+   The two sides of the buffer's NMOS mirror sit 0.3 V apart, which gave 13 mV of offset. Mirror devices of L = 4 µm bring it to 5 mV at tt and 12 mV at ff_hot, which the Gm CMFB absorbs.
+
+Slow switch gate bias
+   The replica charged about 11 pF (its own decoupling and the four LO-driver coupling capacitors) from 40 µA and took 400 ns. Its source is now 120 µA, with a replica switch three times wider, and vgate settles in about 200 ns.
+
+Gm CMFB windup
+   While the gates charged, the control node of gm_cmfb was held at vss, and 10 µA into 8.5 pF needed about 360 ns to bring it back. Degeneration of the error-amplifier pair (21 kΩ each side) allows a 2 pF capacitor at the same crossover, and a 5 µA clamp keeps the node off vss. The clamp leaks under 0.1 µA at the working point, about 4 mV of Gm common mode.
 
 TIA
 ---
@@ -97,4 +109,16 @@ First driver stage at ss_cold
    A self-biased AC-coupled inverter gave only 0.25 to 0.82 V out at 2.5 GHz from a ±0.26 V input. The NMOS and PMOS gates of the first stage are now coupled separately, each biased a little above its own threshold by a diode.
 
 LO quadrature phase error over mismatch
-   The first divider puts the clock devices in the place of the tail, so their threshold sets the latch current, and 10 mV on one clock device moves the phase 2.67°. Over 30 samples at tt the phase error was 5.9° at 3 sigma against 2°, with about 4.8° from the divider and 3.4° from the four drivers.
+   The first divider puts the clock devices in the place of the tail, so their threshold sets the latch current, and 10 mV on one clock device moved the phase 2.67°. Over 30 samples at tt the phase error was 5.9° at 3 sigma against 2°. The attempts that followed are recorded in LO quadrature phase over mismatch.
+
+Conventional latch that did not start
+   With a tail mirror under a clock pair under the track and hold pairs, the stack did not fit under vdd with the outputs balanced. The tail sat at 0.15 V at tt and 0.08 V at ss_cold, and the divider never started, so the tail-less latch was kept.
+
+Long-channel PMOS in every driver stage
+   Drivers with L = 0.2 µm PMOS had 188 ps of delay at tt and no gate swing at ss_cold and 2.5 GHz, because the first-stage PMOS was too weak. They went back to L = 0.13 µm.
+
+PMOS differential first stage in the driver
+   A first stage with a 0.4 mA tail slewed at 6.5 V/ns, which gave a 98 ps stage and 71 % duty at the gate. It was dropped.
+
+Four-stage drivers
+   An extra buffer stage added about 0.96 ps of its own mismatch, and the drivers went back to three stages.

@@ -42,7 +42,7 @@ Every figure below comes from ngspice on the schematic netlists with the kit's e
 | Gm common-mode loop phase margin | 76.3° | at least 55° | gm_loop, tt, schematic |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 4 nV/√Hz budget | opamp, tt, schematic |
 
-The figures at the other corners, over mismatch, and those that wait for the model or the drawn core, are listed with their state in signoff/pending, which `make test` prints. The design review's findings and the runs that cover them are in doc/design_review.rst, the headroom at the slow corner in doc/headroom.rst, and the design failures met on the way in doc/failures.rst.
+The figures at the other corners, over mismatch, and those that wait for the model or the drawn core, are listed with their state in signoff/pending, which `make test` prints. The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
 ## Use
 
