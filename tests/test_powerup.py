@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tinsel_iq.measure import MeasurementError
-from tinsel_iq.powerup_post import main, settle_time
+from tinsel_iq.powerup_post import main, running_mean, settle_time
 
 
 def errors_settling(time, tau_i, tau_q):
@@ -14,14 +14,33 @@ def test_settle_time_known_answer_and_worst_in_both_orders():
     time = np.linspace(0, 400e-9, 40001)
     expected = 50e-9 * np.log(0.3 / 0.02)
     for tau_i, tau_q in ((50e-9, 20e-9), (20e-9, 50e-9)):
-        assert settle_time(time, errors_settling(time, tau_i, tau_q)) == pytest.approx(expected, abs=0.05e-9)
+        assert settle_time(time, errors_settling(time, tau_i, tau_q), ripple_window=0) == \
+            pytest.approx(expected, abs=0.05e-9)
+        assert settle_time(time, errors_settling(time, tau_i, tau_q)) == pytest.approx(expected, abs=1.5e-9)
 
 
 def test_negative_error_counts():
     time = np.linspace(0, 400e-9, 4001)
     errors = errors_settling(time, 1e-9, 1e-9)
     errors["gm_q"] = np.where(time < 120e-9, -0.05, 0.0)
-    assert settle_time(time, errors) == pytest.approx(120e-9, abs=0.2e-9)
+    assert settle_time(time, errors, ripple_window=0) == pytest.approx(120e-9, abs=0.2e-9)
+
+
+def test_lo_ripple_is_not_a_settling_error():
+    time = np.linspace(0, 400e-9, 400001)
+    errors = errors_settling(time, 10e-9, 10e-9)
+    errors["gm_i"] = 0.03 * np.sign(np.sin(2 * np.pi * 0.7e9 * time))
+    expected = 10e-9 * np.log(0.3 / 0.02)
+    assert settle_time(time, errors) == pytest.approx(expected, abs=1.5e-9)
+    errors["gm_i"] = errors["gm_i"] + 0.021
+    with pytest.raises(MeasurementError, match="gm_i"):
+        settle_time(time, errors)
+
+
+def test_running_mean_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    mean = running_mean(time, 0.5 + np.sin(2 * np.pi * 1e9 * time), 1e-9)
+    assert np.allclose(mean[time >= 1e-9], 0.5, atol=1e-6)
 
 
 def test_unsettled_run_fails():

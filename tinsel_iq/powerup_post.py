@@ -13,10 +13,27 @@ COLUMNS = ("tia_i", "tia_q", "gm_i", "gm_q")
 CASES = ("running", "stopped")
 TOLERANCE_V = 0.02
 FINAL_WINDOW_S = 20e-9
+# one LO period of the bench's 1.4 GHz 2fLO: the switches put LO-rate ripple on the Gm outputs,
+# which is not a common-mode settling error, so each error is averaged over this window
+RIPPLE_WINDOW_S = 2 / 1.4e9
 
 
-def settle_time(time, errors, tolerance=TOLERANCE_V, final_window=FINAL_WINDOW_S):
-    """Last time at which any error lies outside the tolerance, which it must not leave again."""
+def running_mean(time, values, window):
+    """Mean of values over the window that ends at each time (shorter at the start)."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    start = np.maximum(time - window, time[0])
+    area_start = np.interp(start, time, area)
+    span = time - start
+    mean = np.array(values, dtype=float)
+    late = span > 0
+    mean[late] = (area[late] - area_start[late]) / span[late]
+    return mean
+
+
+def settle_time(time, errors, tolerance=TOLERANCE_V, final_window=FINAL_WINDOW_S,
+                ripple_window=RIPPLE_WINDOW_S):
+    """Last time at which any error, averaged over one LO period, lies outside the tolerance."""
+    errors = {name: running_mean(time, values, ripple_window) for name, values in errors.items()}
     worst = np.max(np.abs(np.vstack(list(errors.values()))), axis=0)
     if time[-1] - time[0] <= final_window:
         raise MeasurementError("run shorter than the final window")
