@@ -23,13 +23,13 @@ First review of the plan
      - blocks gain and noise margin
      - vcm is 0.3·vdd. The op-amp, the Gm CMFB and the replica buffer use long-channel PMOS input pairs. The headroom table was written with the kit's thresholds.
      - the headroom table (Headroom at ss_cold); demod and switch_dc at ss_cold; the crossing runs
-     - The replica sits at 0.941 V at ss_cold, 0.08 V over the switch threshold; the rule's 0.1 V margin is missed by 1 mV. demod and switch_dc at ss_cold run in the full sign-off. The crossings are not run yet.
+     - The replica sits at 0.941 V at ss_cold, 0.08 V over the switch threshold; the rule's 0.1 V margin is missed by 1 mV. At ss_cold demod gives 34.9 dB at 2.4 GHz LO and switch_dc 1.2 %. The crossings are not run yet.
    * - R2
      - A level converter allowed 1 % of duty error at 3 sigma gives 1.8° of I/Q phase error, and 2.3° with the divider and drivers.
      - blocks lo_phase
      - 0.44 % of the 2fLO period (0.9 ps at 4.8 GHz) for the level converter at 3 sigma.
      - lo_phase row over 30 samples; the duty_pct figure of lo_phase in every sample
-     - lo_phase reads −0.04° at tt; the 30 samples run in the full sign-off.
+     - Not met. The level converter's duty error is 0.27 % of the 2fLO period at 3 sigma, within its share, but the divider and the drivers exceed theirs, and lo_phase reads −4.79° (mean − 3 sigma of 30 samples at tt) after three recorded attempts. The row stays pending.
    * - R3
      - The op-amp noise factor was written as 0.3, between the specification's sum (0.125) and the paper's equation (10) read with π outside (0.40). With 8 nV/√Hz at 100 kHz the flicker corner would be near 150 kHz.
      - blocks flicker
@@ -41,31 +41,31 @@ First review of the plan
      - blocks gain at the crossing
      - Every loss is budgeted at 10 MHz, Rf ≈ 2.2 kΩ with Cf ≈ 2.4 pF, Gm output resistance at least 1 kΩ, 29 dB at the crossing. The model includes the rf_input ratio and the Gm output conductance.
      - gain row; the ss, bcs, 85 °C crossing run; model_gain row
-     - 34.0 dB at tt. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The crossing and model_gain are not run yet.
+     - 34.0 dB at tt and 32.2 dB at ss_hot, the lowest of the locked corners. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The crossing and model_gain are not run yet.
    * - R5
      - With all four switches held on, the TIA loop's feedback factor stays below 0.05 and the margin reads about 90° whatever the op-amp does.
      - leaves stability unshown
      - tia_loop runs with the LO stopped at the replica bias and with one LO phase held on, and the lower margin counts.
      - pm_dm and pm_cm rows (tia_loop)
-     - 74.1° (DM) and 58.4° (CM) at tt. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way.
+     - At least 63.6° (DM, ff_hot) and 64.3° (CM, ss_cold) over the four corners. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way.
    * - R6
      - 46 whole-circuit transients of 10 minutes each need 58 minutes on 8 cores.
      - slows CI
      - demod under 5 minutes, switch_dc and lo_phase under 1 minute a run.
      - CI wall time in the README's results
-     - demod 2.6 minutes, switch_dc 66 s (10 % over its target), lo_phase 21 s at tt.
+     - At tt in a whole sign-off run, with up to eight runs in parallel: demod 2.8 minutes, switch_dc 44 s, lo_phase 17 s, powerup 6.2 minutes against its 5-minute target. The whole run took 15 minutes.
    * - R7
      - With the LO static the switches are nearly off, the Gm CMFB loop opens, the Gm outputs wind to a rail, and ngspice can fall back to a transient operating point without an error.
      - blocks every row at ss_cold
      - The replica keeps a switch conducting with the LO stopped. The Gm CMFB holds the Gm outputs within 50 mV of vcm with the LO stopped. A powerup bench runs with 2fLO running and stopped. The transient fallback counts as a failure.
      - powerup row; the fallback check in every transient's measurement
-     - Each switch conducts about 300 Ω with the LO stopped and the Gm output CM is within 4 mV of vcm. The powerup bench fails at tt: the rf_input gate-bias nets charge too slowly and the Gm outputs sit at the rail for over 700 ns (pending).
+     - Each switch conducts about 300 Ω with the LO stopped and the Gm output CM is within 8 mV of vcm at every corner. The first powerup run failed, because the rf_input gate-bias nets charged too slowly (see Design failures). After the fix the CMs settle in 385 ns at tt, but at ss_hot and ff_hot the TIA output CM stays more than 20 mV from vcm (pending). No transient fell back to a transient operating point.
    * - R8
      - An AC-coupled self-biased inverter rests below both thresholds at ss_cold, so the first LO driver stage is 3 to 5 times slower there. LO speed was checked only at ss_hot.
      - blocks gain at ss_cold
      - The first driver stage and the divider swing are sized for ss_cold. The LO chain runs at 2.5 GHz LO at ss_cold and ss_hot as crossings.
      - lo_phase and demod at ss_cold; the 2.5 GHz crossing runs
-     - lo_phase and demod at ss_cold run in the full sign-off. The 2.5 GHz crossings are not run yet.
+     - The gate swing is 1.04 V at ss_cold and 2.4 GHz LO, and demod gives 34.9 dB there. The LO chain alone was run at 2.5 GHz LO at ss_cold (1.04 V) and ss_hot (1.00 V); the whole-circuit crossings are not run yet.
 
 Second review of the plan
 -------------------------
@@ -93,7 +93,7 @@ These cases were found later by reading the plan and the specification, without 
      - passes a mirrored output
      - outi leads outq by 90° when RF is above LO, so that I + jQ holds the wanted channel at +IF. demod measures the phase error from that signed nominal, and lo_phase measures the lead of the Q gate voltage over the I gate voltage less 90°, so a swapped pair reads 180°.
      - demod and lo_phase; pytest cases of the measurement code with a mirrored pair
-     - Fixed. demod reads −0.20° at tt and the measurement's own test of a mirrored pair reads 180°.
+     - Fixed. demod reads −0.06° at tt, lo_phase −0.27°, and the measurement's own test of a mirrored pair reads 180°. Swapping the Q pair in the lo_phase deck read +179.96°.
    * - S3
      - Cpar was not defined. Read as the wire capacitance alone, it gives an op-amp noise factor four times too small and passes an op-amp whose flicker corner is past the limit.
      - passes the noise and flicker rows falsely
