@@ -3,14 +3,29 @@
 * bias diodes
 xdiodetail ibptail ibptail vdd vdd sg13_lv_pmos w=80u l=2u ng=8 ; 50 uA unit for the tail, cmfb and escape mirrors
 xdiodeout ibpout ibpout vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; 50 uA unit for the output sources
-xdiodeload ibnload ibnload vss vss sg13_lv_nmos w=8u l=4u ng=1 ; 50 uA unit for the first-stage loads
+xdiodeload ibnload ibnload vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ; copy of the driver vgs, same current density
+
+* load bias
+* A copy of one half of the input stage sets the load gates, so that the loads track the tail
+* over corners. The loads lose about 0.15 % of current per 10 mV of vds, so the cascode holds
+* the copy's drain at the driver vgs from the ibnload diode.
+xgatesource cascodegate ibptail vdd vdd sg13_lv_pmos w=5u l=2u ng=1 ; 3 uA
+xgatecopy cascodegate cascodegate ibnload vss sg13_lv_nmos w=5u l=1u ng=1 ; cascode vgs at its current density
+xreplicatail replicatail ibptail vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ; 12.5 uA, 2 of the 96 tail fingers
+xreplicainput loadbias vcm replicatail vdd sg13_lv_pmos w=40u l=1u ng=4 ; pair current density, so the tail vsd is copied
+xcascode loadbias cascodegate loadcopy vss sg13_lv_nmos w=20u l=1u ng=2 ; 4 times xgatecopy for 4 times its current
+xloadcopy loadcopy loadbias vss vss sg13_lv_nmos w=2u l=4u ng=1 ; one load finger
+* The 12.5 uA copy alone takes 200 ns to charge the load gates at power-up, while the pair holds
+* firstp and firstn high. The followers charge them from there, and their vgs is at or below zero in operation.
+xkickp vdd firstp loadbias vss sg13_lv_nmos w=1u l=0.13u ng=1 ; start-up only
+xkickn vdd firstn loadbias vss sg13_lv_nmos w=1u l=0.13u ng=1 ; start-up only
 
 * input stage
 xtail tail ibptail vdd vdd sg13_lv_pmos w=960u l=2u ng=96 ; 600 uA, l=2u for rout, 0.2 V headroom at ss_cold
 xinputp firstp inp tail vdd sg13_lv_pmos w=1000u l=1u ng=100 ; weak inversion for 5 mS, 1000 um2 for 1/f
 xinputn firstn inn tail vdd sg13_lv_pmos w=1000u l=1u ng=100 ; weak inversion for 5 mS, 1000 um2 for 1/f
-xloadp firstp ibnload vss vss sg13_lv_nmos w=40u l=4u ng=5 ; 250 uA, low gm and large area for noise
-xloadn firstn ibnload vss vss sg13_lv_nmos w=40u l=4u ng=5 ; 250 uA, low gm and large area for noise
+xloadp firstp loadbias vss vss sg13_lv_nmos w=40u l=4u ng=20 ; 250 uA, 20 copies, low gm and large area for noise
+xloadn firstn loadbias vss vss sg13_lv_nmos w=40u l=4u ng=20 ; 250 uA, 20 copies, low gm and large area for noise
 xtrimp firstp cmdiode vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 50 uA under cmfb control, fast enough for the cm loop
 xtrimn firstn cmdiode vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 50 uA under cmfb control, fast enough for the cm loop
 

@@ -90,6 +90,12 @@ Differential gain margin of 3.3 dB at ss_cold
 TIA common-mode margin of 55.1° at ss_cold
    The sense resistors and the gate of the CMFB pair made a pole inside the common-mode loop. A 296 fF capacitor across each sense resistor carries the output common mode past it and gives at least 64°. At DC the sense is still the two resistors, so the offset of the TIA loop still matches that of the Gm loop.
 
+Static TIA output common-mode error
+   The first-stage loads were mirrored from a reference of their own, which did not track the tail over the corners, and the 1:1 CMFB trims could not correct the difference. The TIA output CM stayed 26 mV from vcm at ss_hot and 41 mV at ff_hot, so the power-up row failed there. A copy of one half of the input stage, with a cascode that holds the copy's drain at the driver's gate-source voltage, now sets the load gates, and the error is within 10 mV at every corner. A plain diode copy still left 33 mV at ff_hot, and a copy with 4 µm fingers against 8 µm load fingers mirrored 10 % off through the narrow-width effect.
+
+Slow load bias at power-up
+   The 12.5 µA copy needs about 200 ns to charge the 4.5 pF of load gates while the input pair holds the first-stage outputs high, and the TIA output sat at 0 V until 380 ns at ff_hot. Two small followers from the first-stage outputs charge the load bias while either output is high. Their gate-source voltage is at or below zero in operation.
+
 LO chain
 --------
 
