@@ -47,7 +47,7 @@ First review of the plan
      - leaves stability unshown
      - tia_loop runs with the LO stopped at the replica bias and with one LO phase held on, and the lower margin counts.
      - pm_dm and pm_cm rows (tia_loop)
-     - At least 63.6° (DM, ff_hot) and 64.3° (CM, ss_cold) over the four corners. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way.
+     - At least 63.3° (DM, ff_hot) and 64.9° (CM, tt) over the four corners. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way.
    * - R6
      - 46 whole-circuit transients of 10 minutes each need 58 minutes on 8 cores.
      - slows CI
@@ -59,7 +59,7 @@ First review of the plan
      - blocks every row at ss_cold
      - The replica keeps a switch conducting with the LO stopped. The Gm CMFB holds the Gm outputs within 50 mV of vcm with the LO stopped. A powerup bench runs with 2fLO running and stopped. The transient fallback counts as a failure.
      - powerup row; the fallback check in every transient's measurement
-     - Each switch conducts about 300 Ω with the LO stopped and the Gm output CM is within 8 mV of vcm at every corner. The first powerup run failed, because the rf_input gate-bias nets charged too slowly (see Design failures). After the fix the CMs settle in 385 ns at tt, but at ss_hot and ff_hot the TIA output CM stays more than 20 mV from vcm (pending). No transient fell back to a transient operating point.
+     - Each switch conducts about 300 Ω with the LO stopped and the Gm output CM is within 8 mV of vcm at every corner. The first powerup run failed, because the rf_input gate-bias nets charged too slowly (see Design failures). After the fixes (see Design failures) the Gm and TIA CMs settle within 20 mV of vcm in 378 ns at tt, 457 ns at ss_cold, 530 ns at ss_hot and 397 ns at ff_hot, against 1000 ns. No transient fell back to a transient operating point.
    * - R8
      - An AC-coupled self-biased inverter rests below both thresholds at ss_cold, so the first LO driver stage is 3 to 5 times slower there. LO speed was checked only at ss_hot.
      - blocks gain at ss_cold

@@ -26,23 +26,31 @@ With RF above LO, outi leads outq by 90°, so that I + jQ holds the wanted chann
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists with the kit's estimated wire loads (no block is drawn yet), run by `signoff sim signoff/tinsel_iq.toml BENCH --corner tt` at 1.2 V and 27 °C. The noise figures are the op-amp's own, from `.noise` in bench/opamp.sp.
+Every figure below comes from ngspice on the schematic netlists with the kit's estimated wire loads (no block is drawn yet), from `signoff run signoff/tinsel_iq.toml` at the four locked corners: tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner; mismatch rows take 30 fixed-seed samples at tt. The last two rows are the op-amp's own .noise figures from its bench.
 
-| Figure | Value | Limit | Bench, corner, netlist |
-|---|---|---|---|
-| conversion gain, 2.4 GHz LO, 10 MHz IF (lower of I and Q) | 34.0 dB | at least 28 dB | demod, tt, schematic |
-| I/Q phase error | −0.20° | | demod, tt, schematic |
-| I/Q gain imbalance | −0.02 dB | at most 0.2 dB (stretch) | demod, tt, schematic |
-| output common mode | 0.345 V | | demod, tt, schematic |
-| supply power | 27.5 mW | at most 35 mW | demod, tt, schematic |
-| largest switch DC current | 0.84 % of the Gm branch | at most 5 % | switch_dc, tt, schematic |
-| LO quadrature phase error | −0.04° | within ±2° at 3 sigma | lo_phase, tt, schematic |
-| TIA differential loop phase margin | 74.1° | at least 55° | tia_loop, tt, schematic |
-| TIA common-mode loop phase margin | 58.4° | at least 55° | tia_loop, tt, schematic |
-| Gm common-mode loop phase margin | 76.3° | at least 55° | gm_loop, tt, schematic |
-| op-amp input noise at 5 MHz | 3.2 nV/√Hz | 4 nV/√Hz budget | opamp, tt, schematic |
+| Figure | tt | Worst | Limit | Bench |
+|---|---|---|---|---|
+| conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 34.0 dB | 32.2 dB (ss_hot) | at least 28 dB | demod |
+| conversion gain, 0.9 GHz LO | 34.5 dB | 32.8 dB (ss_hot) | at least 28 dB | demod |
+| I/Q phase error, untrimmed | −0.06° | | | demod |
+| I/Q gain imbalance | 0.013 dB | −0.019 dB (ss_hot) | at most 0.2 dB (stretch) | demod |
+| output common mode | 0.345 V | | | demod |
+| supply power, 2.4 GHz LO | 30.3 mW | | at most 35 mW (tt) | demod |
+| largest switch DC current, share of the Gm branch | 1.10 % | 1.64 % (ss_hot) | at most 5 % | switch_dc |
+| the same at 3 sigma of mismatch | | 2.03 % | at most 5 % | switch_dc |
+| LO quadrature phase error at 3 sigma of mismatch | | −4.79° | within ±2° (not met) | lo_phase |
+| TIA differential loop phase margin | 66.6° | 63.3° (ff_hot) | at least 55° | tia_loop |
+| TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop |
+| Gm common-mode loop phase margin | 68.0° | 68.0° (tt) | at least 55° | gm_loop |
+| Cpar, total capacitance of one Gm output node | 284 fF | 289 fF (ff_hot) | at most 300 fF | core |
+| Gm output CM with the LO stopped, from vcm | 3.2 mV | 7.7 mV (ss_cold) | at most 50 mV | core |
+| power-up settling of the Gm and TIA CMs | 378 ns | 530 ns (ss_hot) | at most 1000 ns | powerup |
+| op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp |
+| op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp |
 
-The figures at the other corners, over mismatch, and those that wait for the model or the drawn core, are listed with their state in signoff/pending, which `make test` prints. The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
+The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model, and the LO phase over mismatch is not met yet. These, and every part not built yet, stand in signoff/pending, which `make test` prints. At tt a demod run takes about 2.8 minutes on one thread, switch_dc 44 s, lo_phase 17 s, tia_loop 15 s, gm_loop 10 s and powerup 6.2 minutes; the whole sign-off run took about 15 minutes on 8 cores.
+
+The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
 ## Use
 
