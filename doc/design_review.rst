@@ -53,7 +53,7 @@ First review of the plan
      - slows CI
      - demod under 5 minutes, switch_dc and lo_phase under 1 minute a run.
      - CI wall time in the README's results
-     - At tt in a whole sign-off run, with up to eight runs in parallel: demod 2.8 minutes, switch_dc 44 s, lo_phase 17 s, powerup 6.2 minutes against its 5-minute target. The whole run took 15 minutes.
+     - At tt in a whole sign-off run, with up to eight runs in parallel on 8 cores: demod 3.0 minutes, switch_dc 50 s, lo_phase 16 s, and powerup 6.8 minutes against its 5-minute target. The whole run took 15 minutes.
    * - R7
      - With the LO static the switches are nearly off, the Gm CMFB loop opens, the Gm outputs wind to a rail, and ngspice can fall back to a transient operating point without an error.
      - blocks every row at ss_cold
@@ -93,7 +93,7 @@ These cases were found later by reading the plan and the specification, without 
      - passes a mirrored output
      - outi leads outq by 90° when RF is above LO, so that I + jQ holds the wanted channel at +IF. demod measures the phase error from that signed nominal, and lo_phase measures the lead of the Q gate voltage over the I gate voltage less 90°, so a swapped pair reads 180°.
      - demod and lo_phase; pytest cases of the measurement code with a mirrored pair
-     - Fixed. demod reads −0.06° at tt, lo_phase −0.27°, and the measurement's own test of a mirrored pair reads 180°. Swapping the Q pair in the lo_phase deck read +179.96°.
+     - Fixed. demod reads −0.05° at tt, lo_phase −0.37°, and the measurement's own test of a mirrored pair reads 180°. Swapping the Q pair in the lo_phase deck read +179.96°.
    * - S3
      - Cpar was not defined. Read as the wire capacitance alone, it gives an op-amp noise factor four times too small and passes an op-amp whose flicker corner is past the limit.
      - passes the noise and flicker rows falsely

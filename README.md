@@ -26,29 +26,29 @@ With RF above LO, outi leads outq by 90°, so that I + jQ holds the wanted chann
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists with the kit's estimated wire loads (no block is drawn yet), from `signoff run signoff/tinsel_iq.toml` at the four locked corners: tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner; mismatch rows take 30 fixed-seed samples at tt. The last two rows are the op-amp's own .noise figures from its bench.
+Every figure below comes from ngspice on the schematic netlists with the kit's estimated wire loads (no block is drawn yet), from `signoff run signoff/tinsel_iq.toml` (the run of `make test` on a clean clone) at the four locked corners: tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner; mismatch rows take 30 fixed-seed samples at tt. The last two rows are the op-amp's own .noise figures from its bench.
 
 | Figure | tt | Worst | Limit | Bench |
 |---|---|---|---|---|
 | conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 34.0 dB | 32.2 dB (ss_hot) | at least 28 dB | demod |
 | conversion gain, 0.9 GHz LO | 34.5 dB | 32.8 dB (ss_hot) | at least 28 dB | demod |
-| I/Q phase error, untrimmed | −0.06° | | | demod |
-| I/Q gain imbalance | 0.013 dB | −0.019 dB (ss_hot) | at most 0.2 dB (stretch) | demod |
-| output common mode | 0.345 V | | | demod |
+| I/Q phase error, untrimmed | −0.05° | | | demod |
+| I/Q gain imbalance | 0.012 dB | −0.027 dB (ss_hot) | at most 0.2 dB (stretch) | demod |
+| output common mode | 0.358 V | | | demod |
 | supply power, 2.4 GHz LO | 30.3 mW | | at most 35 mW (tt) | demod |
-| largest switch DC current, share of the Gm branch | 1.10 % | 1.64 % (ss_hot) | at most 5 % | switch_dc |
-| the same at 3 sigma of mismatch | | 2.03 % | at most 5 % | switch_dc |
+| largest switch DC current, share of the Gm branch | 1.04 % | 1.57 % (ss_hot) | at most 5 % | switch_dc |
+| the same at 3 sigma of mismatch | | 2.05 % | at most 5 % | switch_dc |
 | LO quadrature phase error at 3 sigma of mismatch | | −4.79° | within ±2° (not met) | lo_phase |
 | TIA differential loop phase margin | 66.6° | 63.3° (ff_hot) | at least 55° | tia_loop |
 | TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop |
-| Gm common-mode loop phase margin | 68.0° | 68.0° (tt) | at least 55° | gm_loop |
+| Gm common-mode loop phase margin | 69.1° | 69.1° (tt) | at least 55° | gm_loop |
 | Cpar, total capacitance of one Gm output node | 284 fF | 289 fF (ff_hot) | at most 300 fF | core |
 | Gm output CM with the LO stopped, from vcm | 3.2 mV | 7.7 mV (ss_cold) | at most 50 mV | core |
 | power-up settling of the Gm and TIA CMs | 378 ns | 530 ns (ss_hot) | at most 1000 ns | powerup |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp |
 
-The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model, and the LO phase over mismatch is not met yet. These, and every part not built yet, stand in signoff/pending, which `make test` prints. At tt a demod run takes about 2.8 minutes on one thread, switch_dc 44 s, lo_phase 17 s, tia_loop 15 s, gm_loop 10 s and powerup 6.2 minutes; the whole sign-off run took about 15 minutes on 8 cores.
+The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model, and the LO phase over mismatch is not met yet. These, and every part not built yet, stand in signoff/pending, which `make test` prints. In the whole sign-off run, with up to eight runs in parallel on 8 cores, one run at tt took about 3.0 minutes for demod, 50 s for switch_dc, 16 s for lo_phase, 14 s for tia_loop, 8 s for gm_loop and 6.8 minutes for powerup, and the whole run took 15 minutes.
 
 The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
