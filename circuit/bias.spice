@@ -1,7 +1,7 @@
 .subckt bias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss
 
 * host reference
-xnref ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 ; 50 uA at about 0.15 V over threshold
+xnref ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 ; 50 uA, l=2u so the outputs mirror within about 10 % over the corners
 
 * nmos sinks for the pmos diodes of the blocks
 xncmfbi ibpcmfbi ibias vss vss sg13_lv_nmos w=20u l=2u ng=4
@@ -13,7 +13,7 @@ xnoutq ibpoutq ibias vss vss sg13_lv_nmos w=20u l=2u ng=4
 
 * pmos reference leg
 xnpref pref ibias vss vss sg13_lv_nmos w=20u l=2u ng=4
-xpref pref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ; 50 uA, 0.3 V of vsd left at ss_cold
+xpref pref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ; 50 uA, same finger as every source
 
 * pmos sources for the nmos diodes of the blocks
 xprfgate ibnrfgate pref vdd vdd sg13_lv_pmos w=40u l=2u ng=8
