@@ -14,42 +14,7 @@ tinsel-iq gm common-mode loop margin, i path, lo stopped and one i lo phase held
 
 .param probev=1 probei=0
 
-* top level with the i tail gate net split for the probe and the i lo drivers outside
-.subckt demodulator rfp rfn lo2p lo2n ibias outip outin outqp outqn ip in vgate loip loin cmfbouti vtaili lonbias lopbias vdd vss
-xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
-+ ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss bias
-xrf rfp rfn gnp gnn gpp gpn vdd vss ibnrfgate ibnrftail rf_input
-xcore gnp gnn gpp gpn vtaili vtailq ibngmi ibngmq loip loin loqp loqn bbip bbin bbqp bbqn vdd vss core
-xcmfbi bbip bbin vcm cmfbouti ibpcmfbi ibncmfbi vdd vss gm_cmfb
-xcmfbq bbqp bbqn vcm vtailq ibpcmfbq ibncmfbq vdd vss gm_cmfb
-xreplica vcm vgate ibnreplica vdd vss replica
-xopampi bbip bbin outip outin outip outin vcm ibnloadi ibptaili ibpouti vdd vss opamp
-xfeedbacki bbip bbin outip outin vss feedback
-xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp
-xfeedbackq bbqp bbqn outqp outqn vss feedback
-xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
-xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
-xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
-xwbbip bbip vss cparasitic c=15f
-xwbbin bbin vss cparasitic c=15f
-xwbbqp bbqp vss cparasitic c=15f
-xwbbqn bbqn vss cparasitic c=15f
-xwloip loip vss cparasitic c=15f
-xwloin loin vss cparasitic c=15f
-xwloqp loqp vss cparasitic c=15f
-xwloqn loqn vss cparasitic c=15f
-xwip ip vss cparasitic c=20f
-xwin in vss cparasitic c=20f
-xwqp qp vss cparasitic c=20f
-xwqn qn vss cparasitic c=20f
-xwclkp clkp vss cparasitic c=10f
-xwclkn clkn vss cparasitic c=10f
-xwvgate vgate vss cparasitic c=30f
-xwlonbias lonbias vss cparasitic c=20f
-xwlopbias lopbias vss cparasitic c=20f
-xwvcm vcm vss cparasitic c=30f
-.ends demodulator
+.include bench/demodulator_open.spice
 
 vdd vdd 0 {vdd}
 
@@ -61,7 +26,7 @@ rstoppedlop lo2pstopped 0 50
 rstoppedlon lo2nstopped 0 50
 
 xstopped rfpstopped rfnstopped lo2pstopped lo2nstopped ibiasstopped outipstopped outinstopped outqpstopped outqnstopped
-+ ipstopped instopped vgatestopped loipstopped loinstopped cmfbstopped tailstopped lonbiasstopped lopbiasstopped vdd 0 demodulator
++ ipstopped instopped vgatestopped loipstopped loinstopped cmfbstopped tailstopped outipstopped outinstopped outipstopped outinstopped lonbiasstopped lopbiasstopped vdd 0 demodulator
 xdriveripstopped ipstopped instopped vgatestopped loipstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
 xdriverinstopped instopped ipstopped vgatestopped loinstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
 
@@ -87,7 +52,7 @@ rheldlop lo2pheld 0 50
 rheldlon lo2nheld 0 50
 
 xheld rfpheld rfnheld lo2pheld lo2nheld ibiasheld outipheld outinheld outqpheld outqnheld
-+ ipheld inheld vgateheld loipheld loinheld cmfbheld tailheld lonbiasheld lopbiasheld vdd 0 demodulator
++ ipheld inheld vgateheld loipheld loinheld cmfbheld tailheld outipheld outinheld outipheld outinheld lonbiasheld lopbiasheld vdd 0 demodulator
 bloipheld loipheld 0 v = v(vgateheld) + {vdd/2}
 bloinheld loinheld 0 v = v(vgateheld) - {vdd/2}
 

@@ -70,7 +70,7 @@ xquadq channel channel loqp loqn channel channel vss quad
 .meas tran cq integ par('(v(loqp)-v(loqn))*cos(6.283185307*flo*time)') from={tmeas} to={tstop}
 .meas tran sq integ par('(v(loqp)-v(loqn))*sin(6.283185307*flo*time)') from={tmeas} to={tstop}
 
-* lead of q over i less 90 degrees, the angle of q times conj(i) times -j
+* phase of q ahead of i less 90 degrees, the angle of q times conj(i) times -j
 .meas tran product_re param='cq*ci + sq*si'
 .meas tran product_im param='cq*si - sq*ci'
 .meas tran phase_err_deg param='(atan(-product_re/product_im) + (product_im < 0 ? (product_re <= 0 ? 3.14159265 : -3.14159265) : 0))*57.2957795'

@@ -91,7 +91,7 @@ These cases were found later by reading the plan and the specification, without 
    * - S2
      - The I/Q order was not stated, so a crossed LO pair, which mirrors the spectrum, would read about 0° against a nominal written around the circuit's own order.
      - passes a mirrored output
-     - outi leads outq by 90° when RF is above LO, so that I + jQ holds the wanted channel at +IF. demod measures the phase error from that signed nominal, and lo_phase measures the lead of the Q gate voltage over the I gate voltage less 90°, so a swapped pair reads 180°.
+     - outi is 90° ahead of outq when RF is above LO, so that I + jQ holds the wanted channel at +IF. demod measures the phase error from that signed nominal, and lo_phase measures how far the Q gate voltage is ahead of the I gate voltage, less 90°, so a swapped pair reads 180°.
      - demod and lo_phase; pytest cases of the measurement code with a mirrored pair
      - Fixed. demod reads −0.05° at tt, lo_phase −0.27° without mismatch, and the measurement's own test of a mirrored pair reads 180°. Swapping the Q pair in the lo_phase deck read +179.96° on the first cut of the LO chain.
    * - S3

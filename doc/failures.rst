@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the blocks were sized is kept here with its cause and its fix. The runs were made at the typical corner unless a corner is named.
+Each failure met while the blocks were sized is kept here with its cause and its fix. The figures come from the block benches (core, opamp, lo_phase) and the whole-circuit benches (demod, powerup, tia_loop), run in working copies on the version of the circuit that the note describes, at the typical corner unless a corner is named. They were not rerun on the final circuit, whose figures are in the README.
 
 Core path
 ---------

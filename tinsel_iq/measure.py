@@ -77,7 +77,7 @@ def wrap_degrees(angle):
 def iq_figures(time, rf, out_i, out_q, f_rf, f_if, start, stop):
     """Gain of I and Q at f_if over the RF tone at f_rf, and the I/Q phase error.
 
-    The phase error is zero when I leads Q by exactly 90 degrees, the order for RF above LO.
+    The phase error is zero when I is exactly 90 degrees ahead of Q, the order for RF above LO.
     """
     rf_tone = tone(time, rf, f_rf, start, stop)
     if abs(rf_tone) == 0:
@@ -100,7 +100,7 @@ def iq_figures(time, rf, out_i, out_q, f_rf, f_if, start, stop):
 
 
 def quadrature_error(time, lo_i, lo_q, frequency, start, stop):
-    """Lead of the Q LO over the I LO at the fundamental, less 90 degrees."""
+    """Phase of the Q LO ahead of the I LO at the fundamental, less 90 degrees."""
     i_tone = tone(time, lo_i, frequency, start, stop)
     q_tone = tone(time, lo_q, frequency, start, stop)
     return wrap_degrees(math.degrees(np.angle(q_tone) - np.angle(i_tone)) - 90.0)

@@ -1,0 +1,39 @@
+* The top level with the nets of the I path's three loops brought out, so that a bench can break
+* them: the Gm CMFB output to the tail gate (cmfbouti, vtaili), the op-amp outputs to Rf and Cf
+* (returnip, returnin) and to the CMFB sense (senseip, sensein). The I LO drivers are left to the
+* bench. tests/test_benches.py holds the connections to circuit/tinsel_iq.spice.
+.subckt demodulator rfp rfn lo2p lo2n ibias outip outin outqp outqn ip in vgate loip loin cmfbouti vtaili returnip returnin senseip sensein lonbias lopbias vdd vss
+xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
++ ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss bias
+xrf rfp rfn gnp gnn gpp gpn vdd vss ibnrfgate ibnrftail rf_input
+xcore gnp gnn gpp gpn vtaili vtailq ibngmi ibngmq loip loin loqp loqn bbip bbin bbqp bbqn vdd vss core
+xcmfbi bbip bbin vcm cmfbouti ibpcmfbi ibncmfbi vdd vss gm_cmfb
+xcmfbq bbqp bbqn vcm vtailq ibpcmfbq ibncmfbq vdd vss gm_cmfb
+xreplica vcm vgate ibnreplica vdd vss replica
+xopampi bbip bbin outip outin senseip sensein vcm ibnloadi ibptaili ibpouti vdd vss opamp
+xfeedbacki bbip bbin returnip returnin vss feedback
+xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp
+xfeedbackq bbqp bbqn outqp outqn vss feedback
+xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
+xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
+xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
+xwbbip bbip vss cparasitic c=15f
+xwbbin bbin vss cparasitic c=15f
+xwbbqp bbqp vss cparasitic c=15f
+xwbbqn bbqn vss cparasitic c=15f
+xwloip loip vss cparasitic c=15f
+xwloin loin vss cparasitic c=15f
+xwloqp loqp vss cparasitic c=15f
+xwloqn loqn vss cparasitic c=15f
+xwip ip vss cparasitic c=20f
+xwin in vss cparasitic c=20f
+xwqp qp vss cparasitic c=20f
+xwqn qn vss cparasitic c=20f
+xwclkp clkp vss cparasitic c=10f
+xwclkn clkn vss cparasitic c=10f
+xwvgate vgate vss cparasitic c=30f
+xwlonbias lonbias vss cparasitic c=20f
+xwlopbias lopbias vss cparasitic c=20f
+xwvcm vcm vss cparasitic c=30f
+.ends demodulator

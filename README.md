@@ -22,7 +22,7 @@ Two matched common-mode loops hold the switch DC current near zero. The TIA's ow
 | ibias | input | 50 µA reference current into the IP, from the host |
 | outip, outin, outqp, outqn | output | baseband I and Q, common mode at vcm |
 
-With RF above LO, outi leads outq by 90°, so that I + jQ holds the wanted channel at +IF.
+With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted channel at +IF.
 
 ## Results
 
