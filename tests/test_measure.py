@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from tinsel_iq import demod_post
-from tinsel_iq.measure import (MeasurementError, iq_figures, quadrature_error, read_wrdata,
-                               tone, worst_switch)
+from tinsel_iq.measure import (MeasurementError, channel_current, iq_figures, quadrature_error,
+                               read_wrdata, tone, worst_switch)
+from tinsel_iq.switch_dc import dc_average
 
 F_IF = 10e6
 F_RF = 2.41e9
@@ -178,3 +179,33 @@ def test_transient_fallback_fails(tmp_path, time, capsys):
     assert demod_post.main([str(path), "--flo", "2.4e9", "--log", str(log)]) != 0
     assert "transient fallback" in capsys.readouterr().err
     assert demod_post.main([str(path), "--flo", "2.4e9", "--log", str(tmp_path / "none.log")]) != 0
+
+
+@pytest.mark.parametrize("dc", [3e-6, -3e-6, 40e-6, -40e-6])
+def test_switch_conducting_both_ways(dc):
+    time = np.linspace(0, 20e-9, 40001)
+    current = dc + 400e-6 * np.sin(2 * math.pi * 2.4e9 * time) * (np.sin(2 * math.pi * 4.8e9 * time) > 0)
+    drain = 0.36 + 20.0 * current
+    source = np.full_like(time, 0.36)
+    ids = np.abs(current)
+    window = (5e-9, 5e-9 + 24 / 2.4e9)
+
+    signed = dc_average(time, channel_current(ids, drain, source), *window)
+    assert signed == pytest.approx(dc, abs=0.05e-6)
+    reversed_ends = dc_average(time, channel_current(ids, source, drain), *window)
+    assert reversed_ends == pytest.approx(-dc, abs=0.05e-6)
+    rectified = dc_average(time, ids, *window)
+    assert abs(rectified - abs(dc)) > 50e-6
+
+
+@pytest.mark.parametrize("ids, drain, source", [
+    (np.ones(8), np.ones(7), np.zeros(8)),
+    (np.ones(8), np.ones(8), np.zeros(7)),
+    (np.array([1.0, np.nan, 1.0]), np.ones(3), np.zeros(3)),
+    (np.ones(3), np.array([1.0, np.inf, 1.0]), np.zeros(3)),
+    (np.array([1e-4, -1e-4, 1e-4]), np.ones(3), np.zeros(3)),
+    (np.array([]), np.array([]), np.array([])),
+])
+def test_channel_current_rejects_bad_input(ids, drain, source):
+    with pytest.raises(MeasurementError):
+        channel_current(ids, drain, source)

@@ -3,11 +3,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tinsel_iq.netlist import NetlistError, far_end, flatten, parse_subcircuits, switches
-from tinsel_iq.switch_dc import GATE_NETS, BASEBAND_NETS, dc_average
+from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, parallel_groups,
+                               parse_subcircuits, switches)
+from tinsel_iq.switch_dc import (GATE_NETS, BASEBAND_NETS, dc_average, find_probes, group_current,
+                                 probe_vectors)
 from tinsel_iq.measure import MeasurementError
 
+ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "two_quads.spice"
+EXTRACTED = Path(__file__).parent / "cases" / "core_extracted.spice"
+TOP = ROOT / "circuit" / "tinsel_iq.spice"
+GM_OUTPUTS = {"xdut.xcore.gmip", "xdut.xcore.gmin", "xdut.xcore.gmqp", "xdut.xcore.gmqn"}
 
 
 def test_switches_found_by_connectivity():
@@ -15,11 +21,59 @@ def test_switches_found_by_connectivity():
     devices = flatten(subcircuits, "tinsel_iq", "xdut")
     found = switches(devices, GATE_NETS, BASEBAND_NETS)
     assert len(found) == 8
-    assert all(device.path.startswith(("xdut.xqi.", "xdut.xqq.")) for device in found)
-    assert {far_end(device, BASEBAND_NETS) for device in found} == \
+    assert all(switch.name.startswith(("xdut.xqi.", "xdut.xqq.")) for switch in found)
+    assert all(len(switch.fingers) == 1 for switch in found)
+    assert {far_end(switch, BASEBAND_NETS) for switch in found} == \
         {"xdut.gi1", "xdut.gi2", "xdut.gq1", "xdut.gq2"}
-    sense = [device for device in devices if device.path == "xdut.xsense"]
-    assert sense and sense[0] not in found
+    assert all(switch.source in BASEBAND_NETS for switch in found)
+    assert "xdut.xsense" not in {switch.name for switch in found}
+
+    pair = branches(devices, "xdut.gi2", {finger.path for switch in found for finger in switch.fingers})
+    assert [group.name for group in pair] == ["xdut.xgmi.xn2"]
+
+
+def test_schematic_core_of_the_top_level():
+    cells = [ROOT / "circuit" / name for name in ("gm.spice", "quad.spice", "core.spice")]
+    found, gm_branches = find_probes(cells + [TOP])
+    assert len(found) == 8 and set(gm_branches) == GM_OUTPUTS
+    assert {len(switch.fingers) for switch in found} == {1}
+    assert sorted(group.name for groups in gm_branches.values() for group in groups) == [
+        "xdut.xcore.xgmi.xnn", "xdut.xcore.xgmi.xnp", "xdut.xcore.xgmq.xnn", "xdut.xcore.xgmq.xnp"]
+
+
+def test_extracted_fingers_grouped():
+    found, gm_branches = find_probes([EXTRACTED, TOP])
+    assert len(found) == 8
+    assert {len(switch.fingers) for switch in found} == {3}
+    assert set(gm_branches) == GM_OUTPUTS
+    for node, groups in gm_branches.items():
+        assert len(groups) == 1 and len(groups[0].fingers) == 4
+        assert groups[0].drain == node and groups[0].source.endswith("_ntail")
+
+    by_ends = {(switch.gate, switch.drain, switch.source): switch for switch in found}
+    switch = by_ends[("xdut.loip", "xdut.xcore.gmip", "xdut.bbip")]
+    assert [finger.path for finger in switch.fingers] == \
+        ["xdut.xcore.x23", "xdut.xcore.x24", "xdut.xcore.x25"]
+    assert switch.fingers[1].drain == "xdut.bbip"
+    assert switch.probes("ids")[0] == "@n.xdut.xcore.x23.nsg13_lv_nmos[ids]"
+    assert ("xdut.loin", "xdut.xcore.gmip", "xdut.bbin") in by_ends
+
+
+def test_fingers_sum_signed_whichever_way_they_are_written():
+    devices = flatten(parse_subcircuits([EXTRACTED.read_text(), TOP.read_text()]), "tinsel_iq", "xdut")
+    found, _ = find_probes([EXTRACTED, TOP])
+    switch = next(group for group in found if group.drain == "xdut.xcore.gmip"
+                  and group.gate == "xdut.loip")
+    time = np.linspace(0, 10e-9, 10001)
+    current = 30e-6 + 400e-6 * np.sin(2 * np.pi * 2.4e9 * time)
+    waves = {probe: share * np.abs(current)
+             for probe, share in zip(switch.probes("ids"), (0.2, 0.5, 0.3))}
+    waves["v(xdut.xcore.gmip)"] = 0.36 + 20.0 * current
+    waves["v(xdut.bbip)"] = np.full_like(time, 0.36)
+    assert set(waves) <= set(probe_vectors([switch]))
+    signed = group_current(switch, waves)
+    assert dc_average(time, signed, 1e-9, 1e-9 + 20 / 2.4e9) == pytest.approx(30e-6, abs=0.1e-6)
+    assert len(parallel_groups(devices)) < len(devices)
 
 
 def test_probe_name_and_continuation():
@@ -79,3 +133,33 @@ def test_switch_dc_fails_on_a_netlist_without_switches(monkeypatch, tmp_path, ca
     monkeypatch.setenv("SIGNOFF_FLO", "2.4e9")
     assert switch_dc.main() != 0
     assert "found 0 mixer switches" in capsys.readouterr().err
+
+
+def test_parallel_groups_keep_other_gates_and_nets_apart():
+    text = """.subckt top a b c g h vss
+x1 a g b vss sg13_lv_nmos w=1u l=0.13u
+x2 b g a vss sg13_lv_nmos w=1u l=0.13u
+x3 a h b vss sg13_lv_nmos w=1u l=0.13u
+x4 a g c vss sg13_lv_nmos w=1u l=0.13u
+x5 a g b vdd sg13_lv_pmos w=1u l=0.13u
+.ends top
+"""
+    groups = parallel_groups(flatten(parse_subcircuits([text]), "top", "xdut"))
+    assert [[finger.path for finger in group.fingers] for group in groups] == \
+        [["xdut.x1", "xdut.x2"], ["xdut.x3"], ["xdut.x4"], ["xdut.x5"]]
+
+
+def test_switch_between_two_baseband_nets_fails():
+    text = ".subckt top a b g vss\nx1 a g b vss sg13_lv_nmos w=1u l=0.13u\n.ends top\n"
+    devices = flatten(parse_subcircuits([text]), "top", "xdut")
+    with pytest.raises(NetlistError, match="both channel ends"):
+        switches(devices, {"g"}, {"a", "b"})
+
+
+def test_extracted_core_with_a_missing_finger_group_fails(tmp_path):
+    lines = [line for line in EXTRACTED.read_text().splitlines()
+             if not line.startswith(("X23 ", "X24 ", "X25 "))]
+    broken = tmp_path / "core.spice"
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NetlistError, match="found 7 mixer switches"):
+        find_probes([broken, TOP])

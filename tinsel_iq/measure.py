@@ -123,3 +123,19 @@ def worst_switch(currents, branch_currents):
         shares[name] = 100.0 * abs(value) / branch
     name = max(shares, key=shares.get)
     return name, shares[name]
+
+
+def channel_current(ids, v_from, v_to):
+    """Signed channel current from one end to the other, from PSP's ids of its fingers summed.
+
+    PSP gives ids as a magnitude whichever way the channel conducts, so the direction comes from
+    the two channel-end voltages at the same time steps.
+    """
+    ids, v_from, v_to = (np.asarray(values, dtype=float) for values in (ids, v_from, v_to))
+    if ids.ndim != 1 or ids.shape != v_from.shape or ids.shape != v_to.shape or not len(ids):
+        raise MeasurementError("channel current and end voltages do not share one time axis")
+    if not (np.all(np.isfinite(ids)) and np.all(np.isfinite(v_from)) and np.all(np.isfinite(v_to))):
+        raise MeasurementError("channel current or end voltage holds NaN or infinite values")
+    if np.min(ids) < -1e-12:
+        raise MeasurementError(f"ids reaches {np.min(ids):g} A, not a magnitude as PSP gives it")
+    return np.sign(v_from - v_to) * ids

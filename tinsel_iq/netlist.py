@@ -118,11 +118,68 @@ def read_texts(paths):
     return texts
 
 
+@dataclass
+class Group:
+    """Parallel devices of one model with the same gate and the same two channel nets.
+
+    drain and source name the channel ends of the group, which need not be those of each finger,
+    because extraction writes neighbouring fingers either way round.
+    """
+    name: str
+    model: str
+    gate: str
+    drain: str
+    source: str
+    fingers: list
+
+    def probes(self, quantity):
+        return [finger.probe(quantity) for finger in self.fingers]
+
+
+def parallel_groups(devices):
+    """Kit MOS devices merged into one group wherever they are fingers of one device."""
+    groups = {}
+    for device in devices:
+        key = (device.model, device.gate, frozenset((device.drain, device.source)))
+        if key in groups:
+            groups[key].fingers.append(device)
+        else:
+            groups[key] = Group(device.path, device.model, device.gate, device.drain, device.source,
+                                [device])
+    return list(groups.values())
+
+
 def switches(devices, gate_nets, baseband_nets):
-    """NMOS devices gated by an LO net with one channel end on a baseband net."""
-    found = [device for device in devices
-             if device.model == "sg13_lv_nmos" and device.gate in gate_nets
-             and (device.drain in baseband_nets or device.source in baseband_nets)]
+    """NMOS groups gated by an LO net with one channel end on a baseband net.
+
+    Each group's drain is its far end and its source its baseband end.
+    """
+    found = []
+    for group in parallel_groups(devices):
+        if group.model != "sg13_lv_nmos" or group.gate not in gate_nets:
+            continue
+        if group.drain in baseband_nets and group.source in baseband_nets:
+            raise NetlistError(f"switch {group.name} has both channel ends on baseband nets")
+        if group.drain in baseband_nets:
+            group.drain, group.source = group.source, group.drain
+        if group.source in baseband_nets:
+            found.append(group)
+    return found
+
+
+def branches(devices, node, excluded):
+    """NMOS groups with one channel end on node and none of the excluded devices among them.
+
+    Each group's drain is node.
+    """
+    found = []
+    for group in parallel_groups(device for device in devices if device.path not in excluded):
+        if group.model != "sg13_lv_nmos" or group.drain == group.source:
+            continue
+        if group.source == node:
+            group.drain, group.source = group.source, group.drain
+        if group.drain == node:
+            found.append(group)
     return found
 
 

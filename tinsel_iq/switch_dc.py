@@ -3,6 +3,10 @@
 Runs as a sign-off command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, wraps the
 stimulus of bench/switch_dc.sp around them, probes the switches and the Gm branches that it
 finds, and prints idc_pct, the largest switch DC current over its Gm branch current.
+
+Parallel devices (the fingers of one device in an extracted netlist) count as one switch or one
+branch device, and their currents are summed. Each current is signed by its channel-end voltages,
+because PSP's ids is a magnitude and its mean would be a rectified current.
 """
 
 import os
@@ -12,8 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tinsel_iq.measure import MeasurementError, check_run_log, read_wrdata, worst_switch
-from tinsel_iq.netlist import NetlistError, far_end, flatten, parse_subcircuits, read_texts, switches
+from tinsel_iq.measure import (MeasurementError, channel_current, check_run_log, read_wrdata,
+                               worst_switch)
+from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, parse_subcircuits,
+                               read_texts, switches)
 
 STIMULUS = Path("bench/switch_dc.sp")
 UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/tinsel_iq.spice")]
@@ -21,6 +27,9 @@ GATE_NETS = {f"xdut.{name}" for name in ("loip", "loin", "loqp", "loqn")}
 BASEBAND_NETS = {f"xdut.{name}" for name in ("bbip", "bbin", "bbqp", "bbqn")}
 SETTLE_S = 30e-9
 WINDOW_CYCLES = 24
+
+# a 10 ps step moves the signed DC by 0.02 uA from a 5 ps step and saves about 20 s a run
+MAX_STEP_S = 10e-12
 
 
 def dc_average(time, values, start, stop):
@@ -39,19 +48,36 @@ def find_probes(netlist_paths):
     if len(found) != 8:
         raise NetlistError(f"found {len(found)} mixer switches, expected 8")
 
-    branches = {}
+    fingers = {finger.path for switch in found for finger in switch.fingers}
+    gm_branches = {}
     for switch in found:
         node = far_end(switch, BASEBAND_NETS)
-        if node in branches:
+        if node in gm_branches:
             continue
-        pair = [device for device in devices if device.model == "sg13_lv_nmos"
-                and device.drain == node and device not in found]
-        if not pair:
+        gm_branches[node] = branches(devices, node, fingers)
+        if not gm_branches[node]:
             raise NetlistError(f"no Gm NMOS device drives {node}")
-        branches[node] = pair
-    if len(branches) != 4:
-        raise NetlistError(f"the switches reach {len(branches)} Gm outputs, expected 4")
-    return found, branches
+    if len(gm_branches) != 4:
+        raise NetlistError(f"the switches reach {len(gm_branches)} Gm outputs, expected 4")
+    return found, gm_branches
+
+
+def node_vector(net):
+    return f"v({net})"
+
+
+def probe_vectors(groups):
+    vectors = []
+    for group in groups:
+        vectors += group.probes("ids")
+        vectors += [node_vector(group.drain), node_vector(group.source)]
+    return list(dict.fromkeys(vectors))
+
+
+def group_current(group, waves):
+    """Signed current of a group of fingers from its drain net to its source net."""
+    ids = sum(waves[probe] for probe in group.probes("ids"))
+    return channel_current(ids, waves[node_vector(group.drain)], waves[node_vector(group.source)])
 
 
 def build_deck(header, netlist, stimulus_text, vectors, stop):
@@ -61,7 +87,7 @@ def build_deck(header, netlist, stimulus_text, vectors, stop):
     lines += [f".include {path.resolve()}" for path in UPPER_LEVELS]
     lines += body
     lines += [f".save {vector}" for vector in vectors]
-    lines += [f".tran 5p {stop:.6g}", ".control", "run",
+    lines += [f".tran {MAX_STEP_S:.6g} {stop:.6g}", ".control", "run",
               "wrdata switch_dc.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -77,11 +103,10 @@ def main():
         return 2
 
     try:
-        found, branches = find_probes([netlist] + UPPER_LEVELS)
+        found, gm_branches = find_probes([netlist] + UPPER_LEVELS)
         start = SETTLE_S
         stop = start + WINDOW_CYCLES / flo
-        vectors = [device.probe("ids") for device in found]
-        vectors += [device.probe("ids") for pair in branches.values() for device in pair]
+        vectors = probe_vectors(found + [group for groups in gm_branches.values() for group in groups])
         deck = workdir / "switch_dc_run.sp"
         deck.write_text(build_deck(header, netlist, STIMULUS.read_text(), vectors, stop))
 
@@ -94,17 +119,23 @@ def main():
         check_run_log(log)
 
         time, waves = read_wrdata(workdir / "switch_dc.txt", vectors)
-        currents = {device.path: dc_average(time, waves[device.probe("ids")], start, stop)
-                    for device in found}
-        branch_current = {node: sum(abs(dc_average(time, waves[device.probe("ids")], start, stop))
-                                    for device in pair)
-                          for node, pair in branches.items()}
+        currents = {switch.name: dc_average(time, group_current(switch, waves), start, stop)
+                    for switch in found}
+        rectified = {switch.name: dc_average(time, sum(waves[probe] for probe in switch.probes("ids")),
+                                             start, stop)
+                     for switch in found}
+        branch_current = {node: sum(dc_average(time, group_current(group, waves), start, stop)
+                                    for group in groups)
+                          for node, groups in gm_branches.items()}
         worst, share = worst_switch(
-            currents, {device.path: branch_current[far_end(device, BASEBAND_NETS)] for device in found})
+            currents, {switch.name: branch_current[far_end(switch, BASEBAND_NETS)] for switch in found})
     except (MeasurementError, NetlistError, OSError) as error:
         print(f"switch_dc: {error}", file=sys.stderr)
         return 2
 
+    for switch in found:
+        print(f"switch_dc: {switch.name} ({len(switch.fingers)} fingers) carries "
+              f"{currents[switch.name] * 1e6:.4g} uA signed, {rectified[switch.name] * 1e6:.4g} uA rectified")
     print(f"switch_dc: worst switch {worst}")
     print(f"idc_pct = {share:.6g}")
     print(f"ibranch_ma = {min(branch_current.values()) * 1e3:.6g}")
