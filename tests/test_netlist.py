@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, parallel_groups,
-                               parse_subcircuits, switches)
+from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, instance_parts,
+                               parallel_groups, parse_subcircuits, switches)
 from tinsel_iq.switch_dc import (GATE_NETS, BASEBAND_NETS, dc_average, find_probes, group_current,
                                  probe_vectors)
 from tinsel_iq.measure import MeasurementError
@@ -125,7 +125,9 @@ def test_switch_dc_fails_without_signoff_variables(monkeypatch, capsys):
 def test_switch_dc_fails_on_a_netlist_without_switches(monkeypatch, tmp_path, capsys):
     from tinsel_iq import switch_dc
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt tinsel_iq a b\nxn a b 0 0 sg13_lv_nmos w=1u l=1u\n.ends tinsel_iq\n")
+    ports = "rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd vss"
+    netlist.write_text(f".subckt tinsel_iq {ports}\nxn rfp lo2p vss vss sg13_lv_nmos w=1u l=1u\n"
+                       ".ends tinsel_iq\n")
     monkeypatch.setattr(switch_dc, "UPPER_LEVELS", [])
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -163,3 +165,45 @@ def test_extracted_core_with_a_missing_finger_group_fails(tmp_path):
     broken.write_text("\n".join(lines) + "\n")
     with pytest.raises(NetlistError, match="found 7 mixer switches"):
         find_probes([broken, TOP])
+
+
+def test_held_phase_bench_keeps_the_top_level_connections():
+    def model(words):
+        return instance_parts(words)[1]
+
+    top = parse_subcircuits([TOP.read_text()])["tinsel_iq"][1]
+    kept = {tuple("0" if word == "vss" else word for word in words) for words in top
+            if model(words) not in ("level_converter", "divider", "lo_driver")}
+    bench = ".subckt bench\n" + (ROOT / "bench" / "iq_balance.sp").read_text().split("\n", 1)[1]
+    bench = bench.replace("\n.end\n", "\n.ends bench\n")
+    placed = {tuple(words) for words in parse_subcircuits([bench])["bench"][1]}
+    blocks = {words for words in kept if model(words) != "cparasitic"}
+    assert len(blocks) == 10
+    assert {words for words in placed if model(words) != "cparasitic"} == blocks
+    wires = {words for words in placed if model(words) == "cparasitic"}
+    assert wires and wires <= kept
+
+
+def test_stimulus_names_the_top_level_ports():
+    from tinsel_iq.switch_dc import STIMULUS, top_nets
+    nets = top_nets((ROOT / STIMULUS).read_text())
+    assert nets[-2:] == ["vdd", "0"] and len(nets) == 11
+    with pytest.raises(NetlistError, match="no xdut"):
+        top_nets("title\nvdd vdd 0 1.2\n.end\n")
+
+
+def test_branch_to_ground_is_signed_against_zero():
+    text = """.subckt tinsel_iq rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd vss
+xn out bias vss vss sg13_lv_nmos w=1u l=1u
+xm vss bias out vss sg13_lv_nmos w=1u l=1u
+.ends tinsel_iq
+"""
+    nets = "rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0".split()
+    devices = flatten(parse_subcircuits([text]), "tinsel_iq", "xdut", nets)
+    (group,) = branches(devices, "xdut.out", set())
+    assert (group.drain, group.source, len(group.fingers)) == ("xdut.out", "0", 2)
+    assert probe_vectors([group]) == ["@n.xdut.xn.nsg13_lv_nmos[ids]", "@n.xdut.xm.nsg13_lv_nmos[ids]",
+                                      "v(xdut.out)"]
+    waves = {"@n.xdut.xn.nsg13_lv_nmos[ids]": np.full(4, 1e-3),
+             "@n.xdut.xm.nsg13_lv_nmos[ids]": np.full(4, 2e-3), "v(xdut.out)": np.full(4, 0.3)}
+    assert group_current(group, waves) == pytest.approx(np.full(4, 3e-3))

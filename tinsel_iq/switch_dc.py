@@ -18,8 +18,8 @@ import numpy as np
 
 from tinsel_iq.measure import (MeasurementError, channel_current, check_run_log, read_wrdata,
                                worst_switch)
-from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, parse_subcircuits,
-                               read_texts, switches)
+from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, instance_parts,
+                               logical_lines, parse_subcircuits, read_texts, switches)
 
 STIMULUS = Path("bench/switch_dc.sp")
 UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/tinsel_iq.spice")]
@@ -41,9 +41,21 @@ def dc_average(time, values, start, stop):
     return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
 
 
-def find_probes(netlist_paths):
+def top_nets(stimulus_text):
+    """Nets of the stimulus's xdut instance, which name the top level's ports in the deck."""
+    for line in logical_lines(stimulus_text):
+        words = line.lower().split()
+        if words[0] == "xdut":
+            nodes, model = instance_parts(words)
+            if model != "tinsel_iq":
+                raise NetlistError(f"xdut is an instance of {model}, not of tinsel_iq")
+            return nodes
+    raise NetlistError("the stimulus has no xdut instance")
+
+
+def find_probes(netlist_paths, nets=None):
     subcircuits = parse_subcircuits(read_texts(netlist_paths))
-    devices = flatten(subcircuits, "tinsel_iq", "xdut", None)
+    devices = flatten(subcircuits, "tinsel_iq", "xdut", nets)
     found = switches(devices, GATE_NETS, BASEBAND_NETS)
     if len(found) != 8:
         raise NetlistError(f"found {len(found)} mixer switches, expected 8")
@@ -62,6 +74,9 @@ def find_probes(netlist_paths):
     return found, gm_branches
 
 
+GROUND = ("0", "gnd")
+
+
 def node_vector(net):
     return f"v({net})"
 
@@ -70,14 +85,16 @@ def probe_vectors(groups):
     vectors = []
     for group in groups:
         vectors += group.probes("ids")
-        vectors += [node_vector(group.drain), node_vector(group.source)]
+        vectors += [node_vector(net) for net in (group.drain, group.source) if net not in GROUND]
     return list(dict.fromkeys(vectors))
 
 
 def group_current(group, waves):
     """Signed current of a group of fingers from its drain net to its source net."""
     ids = sum(waves[probe] for probe in group.probes("ids"))
-    return channel_current(ids, waves[node_vector(group.drain)], waves[node_vector(group.source)])
+    ends = [np.zeros_like(ids) if net in GROUND else waves[node_vector(net)]
+            for net in (group.drain, group.source)]
+    return channel_current(ids, *ends)
 
 
 def build_deck(header, netlist, stimulus_text, vectors, stop):
@@ -103,12 +120,13 @@ def main():
         return 2
 
     try:
-        found, gm_branches = find_probes([netlist] + UPPER_LEVELS)
+        stimulus = STIMULUS.read_text()
+        found, gm_branches = find_probes([netlist] + UPPER_LEVELS, top_nets(stimulus))
         start = SETTLE_S
         stop = start + WINDOW_CYCLES / flo
         vectors = probe_vectors(found + [group for groups in gm_branches.values() for group in groups])
         deck = workdir / "switch_dc_run.sp"
-        deck.write_text(build_deck(header, netlist, STIMULUS.read_text(), vectors, stop))
+        deck.write_text(build_deck(header, netlist, stimulus, vectors, stop))
 
         log = workdir / "switch_dc_run.log"
         with open(log, "w") as handle:
