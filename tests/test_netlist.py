@@ -100,6 +100,9 @@ def test_dc_average_known_answer():
     assert dc_average(time, -current, 5e-9, 15e-9) == pytest.approx(-80e-6, abs=1e-7)
     with pytest.raises(MeasurementError):
         dc_average(time, current, 15e-9, 25e-9)
+    with pytest.raises(MeasurementError):
+        dc_average(time, current, -1e-12, 10e-9)
+    assert dc_average(time, current, 10e-9, 20e-9 + 1e-17) == pytest.approx(80e-6, abs=1e-7)
 
 
 def test_switch_dc_deck_wraps_stimulus():

@@ -25,16 +25,17 @@ STIMULUS = Path("bench/switch_dc.sp")
 UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/tinsel_iq.spice")]
 GATE_NETS = {f"xdut.{name}" for name in ("loip", "loin", "loqp", "loqn")}
 BASEBAND_NETS = {f"xdut.{name}" for name in ("bbip", "bbin", "bbqp", "bbqn")}
-SETTLE_S = 30e-9
 WINDOW_CYCLES = 24
 
-# a 10 ps step moves the signed DC by 0.02 uA from a 5 ps step and saves about 20 s a run
+# kept short for the one-minute run: at tt a switch's signed DC moves by under 0.05 uA
+# between a window from 20 ns and one from 30 ns, and by 0.02 uA between 10 ps and 5 ps steps
+SETTLE_S = 20e-9
 MAX_STEP_S = 10e-12
 
 
 def dc_average(time, values, start, stop):
     """Mean of values over [start, stop] by trapezoids on the simulator's own steps."""
-    if start < time[0] or stop > time[-1] or stop <= start:
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
         raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the waveform")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
