@@ -1,4 +1,4 @@
-lo_phase: level converter, divider and four lo drivers into both quads
+lo_phase: level converter, divider and four lo drivers into the core
 .param flo=2.4e9
 .param settle=20n cycles=4
 .param tmeas='settle'
@@ -6,7 +6,9 @@ lo_phase: level converter, divider and four lo drivers into both quads
 
 .include circuit/bias.spice
 .include circuit/replica.spice
-.include circuit/quad.spice
+.include circuit/rf_input.spice
+.include circuit/core.spice
+.include circuit/gm_cmfb.spice
 .include circuit/level_converter.spice
 .include circuit/cml_latch.spice
 .include circuit/divider.spice
@@ -55,10 +57,26 @@ xwireloqn loqn vss cparasitic c=20f
 xwirenbias lonbias vss cparasitic c=20f
 xwirepbias lopbias vss cparasitic c=20f
 
-* both quads, their channels held at vcm as the gm outputs and tia inputs hold them
-echannel channel 0 vcm 0 1
-xquadi channel channel loip loin channel channel vss quad
-xquadq channel channel loqp loqn channel channel vss quad
+* core with both gm and both quads, biased as in the core bench, on its own supply
+vsupplycore vddcore 0 {vdd}
+irf vddcore ibnrf 50u
+irftail vddcore ibnrftail 50u
+igmi vddcore ibngmi 50u
+igmq vddcore ibngmq 50u
+icmpi ibpcmi 0 50u
+icmpq ibpcmq 0 50u
+icmni vddcore ibncmi 50u
+icmnq vddcore ibncmq 50u
+xrf vss vss gnp gnn gpp gpn vddcore vss ibnrf ibnrftail rf_input
+xcore gnp gnn gpp gpn vtaili vtailq ibngmi ibngmq loip loin loqp loqn bbip bbin bbqp bbqn vddcore vss core
+xcmfbi bbip bbin vcm vtaili ibpcmi ibncmi vddcore vss gm_cmfb
+xcmfbq bbqp bbqn vcm vtailq ibpcmq ibncmq vddcore vss gm_cmfb
+
+* tia inputs stood in for by rf to the tia output cm
+rtip bbip vcm 2.2k
+rtin bbin vcm 2.2k
+rtqp bbqp vcm 2.2k
+rtqn bbqn vcm 2.2k
 
 .options method=gear reltol=1e-4
 .tran 3p {tstop}
@@ -74,6 +92,11 @@ xquadq channel channel loqp loqn channel channel vss quad
 .meas tran product_re param='cq*ci + sq*si'
 .meas tran product_im param='cq*si - sq*ci'
 .meas tran phase_err_deg param='(atan(-product_re/product_im) + (product_im < 0 ? (product_re <= 0 ? 3.14159265 : -3.14159265) : 0))*57.2957795'
+
+* fundamental amplitude of each differential gate voltage
+.meas tran fund_i_v param='2*sqrt(ci*ci + si*si)/(tstop - tmeas)'
+.meas tran fund_q_v param='2*sqrt(cq*cq + sq*sq)/(tstop - tmeas)'
+.meas tran gate_fund_v param='min(fund_i_v, fund_q_v)'
 
 * gate swing
 .meas tran swing_ip pp v(loip) from={tmeas} to={tstop}

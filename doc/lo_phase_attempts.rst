@@ -26,3 +26,22 @@ The lo_phase row holds the LO quadrature phase error at the switch gates to ±2�
 The spread was split by a regression of the per-gate delays on every device's drawn mismatch values (attempt 1) and by a gate-length perturbation of the attempt 2 netlist. At tt the driver PMOS gate length gives about 1.1° of sigma, the other driver terms (mainly the first-stage NMOS threshold) about 0.65°, the divider about 0.45°, and the level converter's duty error 0.16°. The kit gives each device one gate-length error of 2 nm at 1 sigma whatever its width, which moves a 0.13 µm PMOS by 2.2 % in current, so the driver PMOS devices dominate. Longer PMOS devices lower that sensitivity (0.87 % at L = 0.2 µm) but need about twice the driver current for the same speed.
 
 The row stays on the pending list with its best figure. The routes still open are a driver first stage that switches fast with symmetric edges, longer PMOS devices with more driver current, and a steeper clock at the divider's clock devices.
+
+Redesign for the per-stage budget
+---------------------------------
+
+The lo_phase bench now loads the chain through the core cell (both Gm and both quads, biased as in the core bench) and also prints gate_fund_v, the lower fundamental amplitude at flo of the I and Q differential gate voltages. The first cut reads −0.27° on it at tt without mismatch (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 0``), with 1.35 V of gate fundamental and 8.0 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Result at tt
+   * - 1
+     - driver first stage made of two inverters at L = 0.3 µm, one from each divider output, with a weak cross-coupled pair between them; driver PMOS at L = 0.2 µm, NMOS at 0.13 µm; latch loads 500 Ω, track and hold pairs at L = 0.2 µm, clock devices 28/0.3 µm, 600 fF clock couplings
+     - ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 2``
+     - sigma 0.985°, mean about −0.80°, mean − 3 sigma −3.76°; duty sigma 0.054 %; 9.3 mA. At 2.5 GHz LO without mismatch the gates did not switch at ss_cold (0.04 V of fundamental) or ss_hot, so the circuit was not kept.
+
+A nominal run of attempt 1 at tt (the lo_phase deck without mismatch, with crossing and slope measures added) gave stage delays of 80 ps (first stage), 93 ps (second) and 61 ps (third) for a rising gate edge, against a differential divider slope of 10.3 mV/ps and a clock slope of 8.5 mV/ps at the latch clock gates. With delays of that size the delay × sigma of current terms dominate the budget even at the longer gate lengths, so the chain needs stages near 25 ps, which means more driver current than the allowance gives at these device areas. The first cut stays in place.
