@@ -32,3 +32,7 @@ lock:
 
 clean:
 	rm -rf build
+
+core-gds:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
