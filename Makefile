@@ -4,7 +4,7 @@ CONFIG := signoff/tinsel_iq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
 
-.PHONY: deps typ corners mc pytest test lock clean
+.PHONY: deps typ corners mc pytest test lock clean core-gds core-pex
 
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
@@ -36,3 +36,9 @@ clean:
 core-gds:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+core-pex: core-gds
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(SIGNOFF) sim signoff/core.toml core --corner tt -j 1
+	$(SIGNOFF) sim signoff/tinsel_iq.toml demod --corner tt --at flo=2.4e9 -j 1

@@ -22,10 +22,17 @@ icmnia vdda ibncmia 50u
 icmnqa vdda ibncmqa 50u
 irepa vdda ibnrepa 50u
 xrfa 0 0 gnpa gnna gppa gpna vdda 0 ibnrfa ibntaila rf_input
-xcorea gnpa gnna gppa gpna vtailia vtailqa ibngmia ibngmqa vgatea vgatea vgatea vgatea bbipa bbina bbqpa bbqna vddcorea 0 core
+xcorea gnpa gnna gppa gpna vtailia vtailqa ibngmia ibngmqa loipa loina loqpa loqna bbipa bbina bbqpa bbqna vddcorea 0 core
 xcmia bbipa bbina vcm vtailia ibpcmia ibncmia vdda 0 gm_cmfb
 xcmqa bbqpa bbqna vcm vtailqa ibpcmqa ibncmqa vdda 0 gm_cmfb
 xrepa vcm vgatea ibnrepa vdda 0 replica
+
+* lo gate nets of copy a, each driven alone at flo for its capacitance
+vloipa loipa vgatea dc 0 ac 0
+vloina loina vgatea dc 0 ac 0
+vloqpa loqpa vgatea dc 0 ac 0
+vloqna loqna vgatea dc 0 ac 0
+cgatea vgatea 0 100n
 
 * tia input stand-in for copy a: rf to the tia output cm, held at vcm
 rtipa bbipa vcm 2.2k
@@ -108,11 +115,30 @@ ac lin 1 $&flo $&flo
 let ynode = 2/(v(xcoreb.gmip) - v(xcoreb.gmin))
 let cpar_ff = 1e15*imag(ynode)/(2*pi*flo)
 
+* lo gate nets
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vloipa acmag = 1
+ac lin 1 $&flo $&flo
+let cgate_loip_ff = 1e15*imag(-i(vloipa))/(2*pi*flo)
+alter vloipa acmag = 0
+alter vloina acmag = 1
+ac lin 1 $&flo $&flo
+let cgate_loin_ff = 1e15*imag(-i(vloina))/(2*pi*flo)
+alter vloina acmag = 0
+alter vloqpa acmag = 1
+ac lin 1 $&flo $&flo
+let cgate_loqp_ff = 1e15*imag(-i(vloqpa))/(2*pi*flo)
+alter vloqpa acmag = 0
+alter vloqna acmag = 1
+ac lin 1 $&flo $&flo
+let cgate_loqn_ff = 1e15*imag(-i(vloqna))/(2*pi*flo)
+
 let rf_db = min(ac2.rfn_db, ac2.rfp_db)
 let hp_corner_mhz = max(ac3.hp_nmos_hz, ac3.hp_pmos_hz)/1e6
 echo "gm_ms = $&ac4.gm_ms"
 echo "rout_ohm = $&ac4.rout_ohm"
-echo "cpar_ff = $&cpar_ff"
+echo "cpar_ff = $&ac5.cpar_ff"
 echo "ron_ohm = $&ac4.ron_ohm"
 echo "ibranch_ma = $&op1.ibranch_ma"
 echo "vgate_v = $&op1.vgate_v"
@@ -120,5 +146,9 @@ echo "rf_db = $&rf_db"
 echo "hp_corner_mhz = $&hp_corner_mhz"
 echo "cm_err_mv = $&op1.cm_err_mv"
 echo "supply_ma = $&op1.supply_ma"
+echo "cgate_loip_ff = $&ac6.cgate_loip_ff"
+echo "cgate_loqp_ff = $&ac8.cgate_loqp_ff"
+echo "cgate_loin_ff = $&ac7.cgate_loin_ff"
+echo "cgate_loqn_ff = $&ac9.cgate_loqn_ff"
 .endc
 .end

@@ -12,7 +12,7 @@ GRID = 0.005
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m1.text": (8, 25), "m2.text": (10, 25), "m3.text": (30, 25),
+    "m1.pin": (8, 2), "m1.text": (8, 25), "m2.text": (10, 25), "m3.text": (30, 25),
 }
 
 layout = db.Layout()
@@ -145,6 +145,36 @@ def tap(cell, kind, x, y, length):
     return y + height / 2
 
 
+# contacts kept only near the strap on the gm output stripes, to cut their coupling
+cuts = []
+
+
+def trim(device, stripes, keep_low, keep_high):
+    for i in stripes:
+        x = device.stripe(i)
+        if keep_low > device.y:
+            cuts.append((x - 0.15, device.y - 0.01, x + 0.15, keep_low))
+        if keep_high < device.top:
+            cuts.append((x - 0.15, keep_high, x + 0.15, device.top + 0.01))
+
+
+def apply_cuts(cell):
+    cell.flatten(-1, True)
+    cut, reach = db.Region(), db.Region()
+    for x1, y1, x2, y2 in cuts:
+        cut.insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+        reach.insert(db.Box(dbu(x1), dbu(y1 - 0.07), dbu(x2), dbu(y2 + 0.07)))
+    for name in ("m1", "m1.pin"):
+        metal = db.Region(cell.shapes(index[name])) - cut
+        cell.shapes(index[name]).clear()
+        cell.shapes(index[name]).insert(metal)
+    contacts = db.Region(cell.shapes(index["cont"]))
+    contacts.merged_semantics = False
+    kept = contacts.not_interacting(reach)
+    cell.shapes(index["cont"]).clear()
+    cell.shapes(index["cont"]).insert(kept)
+
+
 def pair_units(units):
     # ABBA order in the units of two fingers that share a drain
     return ["a" if k % 4 in (0, 3) else "b" for k in range(units)]
@@ -198,27 +228,34 @@ for y, first in ((gnp_y, gates["a"][0]), (gnn_y, gates["b"][0])):
 nets["gnp"] = ("m2", 0.3, gnp_y)
 nets["gnn"] = ("m2", 0.3, gnn_y)
 ntail_stripes = list(range(1, 82, 2)) + [0, 82]
-pair.strap(ntail_stripes, pair.y + 0.5)
-gm_n_y = pair.y + 2.5
-gm_p_y = pair.y + 4.2
-pair.strap(drains["a"], gm_n_y)
-pair.strap(drains["b"], gm_p_y)
+ntail_y = pair.y + 2.5
+gm_n_y = pair.y + 0.6
+gm_p_y = pair.y + 4.4
+pair.strap(ntail_stripes, ntail_y)
+pair.strap(drains["a"], gm_n_y, 0.2)
+pair.strap(drains["b"], gm_p_y, 0.2)
+trim(pair, drains["a"], pair.y + 0.2, pair.y + 1.0)
+trim(pair, range(1, 82, 2), pair.y + 1.8, pair.y + 3.2)
+trim(pair, drains["b"], pair.y + 4.0, pair.y + 4.8)
 
 # ntail between tail and pair
 for i in (9, 29, 49, 69):
     x = tail.stripe(i)
     via2(half, x, tail.top - 0.6)
-    via2(half, x, pair.y + 0.5)
-    vwire(half, "m3", x, tail.top - 0.6, pair.y + 0.5, 0.26)
+    via2(half, x, ntail_y)
+    vwire(half, "m3", x, tail.top - 0.6, ntail_y, 0.26)
 
-# substrate strip over the pair, which also ties the quad
-y_ptap2 = pair.top + 1.2
-ptap2_y = tap(half, "ptap1", X0, y_ptap2, 66.0)
-
-# quad
+# quad, tied at its centre-side end so that no substrate strip runs under the gm lines
 centre = pair.x + pair.width / 2
 quad_width = 32 * 0.51 + 0.3
-quad = Device(half, "nmos", 144.0, 0.13, 32, centre - quad_width / 2, y_ptap2 + 0.78 + 1.2)
+quad = Device(half, "nmos", 144.0, 0.13, 32, centre - quad_width / 2, pair.top + 2.4)
+quad_tap_x = quad.x - 1.6
+quad_tap_y = quad.y + 2.25
+master = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "4.5u"})
+half.insert(db.CellInstArray(master.cell_index(), db.Trans(dbu(quad_tap_x), dbu(quad.y))))
+stack(half, quad_tap_x + 0.39, quad_tap_y)
+stack(half, quad_tap_x + 0.39, tap_y)
+vwire(half, "m3", quad_tap_x + 0.39, tap_y, quad_tap_y, 0.4)
 
 
 def quad_stripe(i):
@@ -241,8 +278,11 @@ bbp_y, bbn_y = quad.y + 0.5, quad.y + 1.4
 quad_gm_n_y, quad_gm_p_y = quad.y + 2.6, quad.y + 3.8
 quad.strap(quad_nets["bbp"], bbp_y, reach=quad_far)
 quad.strap(quad_nets["bbn"], bbn_y, reach=quad_far)
-quad.strap(quad_nets["gmn"], quad_gm_n_y)
-quad.strap(quad_nets["gmp"], quad_gm_p_y)
+quad.strap(quad_nets["gmn"], quad_gm_n_y, 0.2)
+quad.strap(quad_nets["gmp"], quad_gm_p_y, 0.2)
+trim(quad, quad_nets["gmn"], quad.y + 2.3, quad.y + 3.1)
+trim(quad, quad_nets["gmp"], quad.y + 3.5, quad.top)
+trim(quad, quad_nets["bbp"] + quad_nets["bbn"], quad.y, quad.y + 1.9)
 nets["lop"] = ("m1", quad_far - 0.3, lop_y)
 nets["lon"] = ("m1", quad_far - 0.3, lon_y)
 nets["bbp"] = ("m2", quad_far - 0.3, bbp_y)
@@ -258,7 +298,9 @@ for device in (cn, cp):
     tap_centre = tap(half, "ntap1", device.x, y_ntap_cascode, cascode_width)
     device.extend(range(0, 17, 2), tap_centre)
     rect(half, "nwell", device.x - 0.31, device.y - 0.31, device.x + cascode_width + 0.31, y_ntap_cascode + 1.24)
-    device.strap(range(1, 16, 2), device.y + 0.6)
+    device.strap(range(1, 16, 2), device.y + 0.6, 0.2)
+    trim(device, range(1, 16, 2), device.y + 0.2, device.y + 1.0)
+    trim(device, range(0, 17, 2), device.y + 1.8, device.top)
 cascode_y = cn.gate_bar(range(16), "bottom")
 cp.gate_bar(range(16), "bottom")
 rect(half, "m1", cn.x, cascode_y - 0.18, cp.x + cascode_width, cascode_y + 0.18)
@@ -268,7 +310,7 @@ gm_lines = {"gmn": cn.x + cascode_width / 2, "gmp": cp.x + cascode_width / 2}
 for net, x in gm_lines.items():
     pair_y = gm_n_y if net == "gmn" else gm_p_y
     switch_y = quad_gm_n_y if net == "gmn" else quad_gm_p_y
-    vwire(half, "m3", x, pair_y - 0.145, cn.y + 0.6 + 0.145, 0.26)
+    vwire(half, "m3", x, pair_y - 0.145, cn.y + 0.6 + 0.145, 0.2)
     for y in (pair_y, switch_y, cn.y + 0.6):
         via2(half, x, y, m3=False)
     nets[net] = ("m3", x, (switch_y + cn.y) / 2)
@@ -329,10 +371,6 @@ for y_from, y_to in ((ntap_low_y, ntap_top_y),):
     stack(half, X0 + 0.5, y_from)
     stack(half, X0 + 0.5, y_to)
     vwire(half, "m3", X0 + 0.5, y_from, y_to, 0.5)
-for y_from, y_to in ((tap_y, ptap2_y),):
-    stack(half, X0 + 0.5, y_from)
-    stack(half, X0 + 0.5, y_to)
-    vwire(half, "m3", X0 + 0.5, y_from, y_to, 0.5)
 nets["vdd"] = ("m1", 0.3, ntap_top_y)
 nets["vss"] = ("m1", 0.3, tap_y)
 
@@ -365,6 +403,8 @@ hwire(half, "m2", ncasc.stripe(1) - 0.145, cascode_x + 0.145, ncasc.y + 1.0, 0.2
 via1(half, ncasc.stripe(1), ncasc.y + 1.0, m2=False)
 stack(half, cascode_x, cascode_y)
 rect(half, "m1", cp.x + cascode_width, cascode_y - 0.18, cascode_x + 0.2, cascode_y + 0.18)
+
+apply_cuts(half)
 
 # top cell: q half as drawn, i half mirrored about the centre line
 top = layout.create_cell("core")
