@@ -1,28 +1,29 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tinsel_iq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
 
-.PHONY: deps typ corners mc pytest test lock clean core-gds core-pex
+.PHONY: deps typ corners mc pytest test lock clean core-gds core-netlist core-pex
 
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-typ: deps
+typ: deps core-netlist
 	$(SIGNOFF) sim $(CONFIG) demod --corner tt --at flo=2.4e9
 
-corners: deps
+corners: deps core-netlist
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
-mc: deps
+mc: deps core-netlist
 	for bench in switch_dc lo_phase; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 || exit 1; done
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: pytest
+test: pytest core-netlist
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending, the figures not met yet:"
 	@cat signoff/pending
@@ -37,8 +38,11 @@ core-gds:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 
-core-pex: core-gds
+# the locked rows simulate this merged extraction of the drawn core
+core-netlist: core-gds
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
+core-pex: core-netlist
 	$(SIGNOFF) sim signoff/core.toml core --corner tt -j 1
 	$(SIGNOFF) sim signoff/tinsel_iq.toml demod --corner tt --at flo=2.4e9 -j 1

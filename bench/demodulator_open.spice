@@ -16,8 +16,8 @@ xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss 
 xfeedbackq bbqp bbqn outqp outqn vss feedback
 xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
-xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
+xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qp vgate loqn lonbias lopbias vdd vss lo_driver
 xwbbip bbip vss cparasitic c=15f
 xwbbin bbin vss cparasitic c=15f
 xwbbqp bbqp vss cparasitic c=15f

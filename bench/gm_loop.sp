@@ -27,8 +27,8 @@ rstoppedlon lo2nstopped 0 50
 
 xstopped rfpstopped rfnstopped lo2pstopped lo2nstopped ibiasstopped outipstopped outinstopped outqpstopped outqnstopped
 + ipstopped instopped vgatestopped loipstopped loinstopped cmfbstopped tailstopped outipstopped outinstopped outipstopped outinstopped lonbiasstopped lopbiasstopped vdd 0 demodulator
-xdriveripstopped ipstopped instopped vgatestopped loipstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
-xdriverinstopped instopped ipstopped vgatestopped loinstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
+xdriveripstopped instopped vgatestopped loipstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
+xdriverinstopped ipstopped vgatestopped loinstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
 
 * probe from the cmfb output into the tail gate
 vprobestopped tailstopped cmfbstopped dc 0 ac {probev}

@@ -34,10 +34,10 @@ rlo2n sourcen lo2n 50
 * lo chain
 xconverter lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverip ip in vgate loip lonbias lopbias vdd vss lo_driver
-xdriverin in ip vgate loin lonbias lopbias vdd vss lo_driver
-xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
-xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
+xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
+xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
+xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qp vgate loqn lonbias lopbias vdd vss lo_driver
 
 * wires between blocks
 xwirelo2p lo2p vss cparasitic c=20f

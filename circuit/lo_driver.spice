@@ -1,4 +1,4 @@
-.subckt lo_driver inp inn vgate gate nbias pbias vdd vss
+.subckt lo_driver input vgate gate nbias pbias vdd vss
 
 * first stage bias legs, in parallel with the other three drivers
 xfeedn vdd nbias vss rppd w=0.5u l=20u b=0 ; 10 kohm, about 40 uA into the diode
@@ -10,8 +10,8 @@ xdiodep pbias pbias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; one sixth of the fi
 * thresholds, because at ss_cold the two thresholds add up to more than vdd
 * and a self-biased inverter would rest below both. The bias nets are shared
 * by all four drivers, so that a diode's offset moves every phase alike.
-xcouplen inn ngate cap_cmim w=7u l=7u ; 75 fF, several times the nmos gate
-xcouplep inn pgate cap_cmim w=8u l=8u ; 97 fF, several times the pmos gate
+xcouplen input ngate cap_cmim w=7u l=7u ; 75 fF, several times the nmos gate
+xcouplep input pgate cap_cmim w=8u l=8u ; 97 fF, several times the pmos gate
 xbiasn ngate nbias vss rppd w=0.5u l=40u b=0 ; 20 kohm, 1.5 ns with the coupling cap
 xbiasp pgate pbias vss rppd w=0.5u l=40u b=0 ; 20 kohm, 1.9 ns with the coupling cap
 

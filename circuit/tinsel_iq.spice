@@ -20,10 +20,10 @@ xfeedbackq bbqp bbqn outqp outqn vss feedback
 * lo chain
 xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
 xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
-xdriverip ip in vgate loip lonbias lopbias vdd vss lo_driver
-xdriverin in ip vgate loin lonbias lopbias vdd vss lo_driver
-xdriverqp qp qn vgate loqp lonbias lopbias vdd vss lo_driver
-xdriverqn qn qp vgate loqn lonbias lopbias vdd vss lo_driver
+xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
+xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
+xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver
+xdriverqn qp vgate loqn lonbias lopbias vdd vss lo_driver
 
 * wires between blocks
 xwbbip bbip vss cparasitic c=15f

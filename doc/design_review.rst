@@ -100,3 +100,79 @@ These cases were found later by reading the plan and the specification, without 
      - Cpar is the total capacitance of one Gm output node, with the Gm and switch devices at their bias and the wires, and without the baseband side. It is measured by .ac, and the same figure serves the Cpar row and the model.
      - core bench (cpar_ff); the Cpar row and the model's input, with the drawn core
      - The schematic core measures 284 fF at tt by .ac with the quad attached. The drawn core and the model are not built yet, and the rule stands in their pending rows.
+
+Review of the first circuit and the revised plan
+------------------------------------------------
+
+The first circuit was read against its own runs, and the revised plan against the first circuit's figures. The runs named in the last column were made with ``signoff sim`` on the configuration named there, at the corners given, unless the sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R9
+     - The lo_phase row holds the mean ± 3 sigma, and the first cut's mean is −0.68°, so a chain that just meets a 0.52° sigma budget still fails. The first cut reads −4.79° after three sizing attempts, because each driver PMOS at L = 0.13 µm carries one 2 nm length error whatever its width.
+     - blocks lo_phase
+     - A per-stage budget of about 0.46° of sigma, the nominal error held within 0.2°, and a new topology chosen from it.
+     - lo_phase row over 30 samples; the design note LO quadrature phase over mismatch
+     - Not met. The first attempt of the new design (two long-channel first-stage inverters with a cross-coupled pair, driver PMOS at 0.2 µm) gave a sigma of 0.985° and −3.76° at mean − 3 sigma, and its gates did not switch at 2.5 GHz LO at ss_cold and ss_hot, so the first cut was kept. Its stages took 61 to 93 ps, and at that delay the current-mismatch terms dominate. The row stays pending with the first cut's figure. The full per-stage budget table has not been written yet.
+   * - R10
+     - A peak-to-peak swing check at 2.5 GHz LO passes a divider that toggles on every other edge, because the drivers square up whatever reaches them.
+     - passes a dead LO at the band edge
+     - An own row holds the amplitude of the fundamental at flo of each differential gate voltage, at least 1.1 V, at 2.5 GHz LO and every locked corner.
+     - lo_fundamental row (lo_phase bench)
+     - Met: 1.35 V at tt, 1.18 V at ss_cold, 1.11 V at ss_hot and 1.49 V at ff_hot (``lo_phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at flo=2.5e9``, schematic core).
+   * - R11
+     - lo_phase included the schematic quads, so the drawn gate lines would never reach the binding LO row.
+     - hides layout-made phase error
+     - lo_phase and lo_restart drive the core cell, biased as in the core bench, so the layout key swaps in the extracted core. The core bench prints the capacitance of each LO gate net.
+     - lo_phase row; core bench in the core configuration
+     - The drawn gate nets carry 91.19 fF (loip, loqp) and 91.04 fF (loin, loqn) at tt, I equal to Q because the halves are mirror images (``signoff sim signoff/core.toml core --corner tt``).
+   * - R12
+     - Magic extracts each finger as a device, so the extracted core runs several times slower, and switch_dc expected exactly eight devices.
+     - can time out the locked rows and CI
+     - layout/merge_fingers.py merges each device's fingers back into one instance and keeps every extracted capacitor. switch_dc groups parallel devices into one switch.
+     - the extracted demod and powerup run times; switch_dc with a finger-split case netlist
+     - The extraction gives 724 devices against the schematic's 32, and demod on it did not finish in 10 minutes. Merged, it has 36 devices. switch_dc finds eight switches in a finger-split case netlist (pytest). The run times are given in the README.
+   * - R13
+     - The switch gates are AC-coupled, so the first edge after a stop of 2fLO can lift a gate by a whole swing above its bias, past the kit's 1.65 V.
+     - overstresses the switch oxide at every LO start
+     - An own row in the crossings configuration holds the largest gate-source voltage of every switch, in a run that stops 2fLO three times and starts it again, to 1.65 V.
+     - gate_vgs row (lo_restart bench) at ss and ff, −40 °C and 1.32 V
+     - Met with little margin: 1.645 V at ss and 1.549 V at ff (``signoff sim signoff/crossings.toml lo_restart``, schematic core). No clamp was added.
+   * - R14
+     - PSP's ids is positive whichever way the channel conducts, so switch_dc averaged a rectified current, 21 µA a switch at tt, while the real DC was under 1 µA.
+     - measures the wrong figure for a binding row
+     - switch_dc gives ids the sign of each switch's drain-source voltage at every time step.
+     - switch_dc row and its 30 samples; pytest cases with a switch conducting both ways; the switch DC fault
+     - At tt −0.19 µA signed against 23.4 µA rectified, 0.010 % of the branch current, and 0.95 % at 3 sigma of 30 samples (schematic core).
+   * - C1
+     - The crossings of the specification's ranges had not been run.
+     - leaves corners unshown
+     - signoff/crossings.toml, run by ``make test``: ss at 85 °C and 1.08 V with bcs passives, ff at −40 °C and 1.32 V, ff at 85 °C and 1.08 V with bcs passives, with the gain, switch DC and three margin rows, and the gate stress row.
+     - the crossings configuration
+     - Met on the schematic core before the LO and switch_dc changes: gain at least 30.5 dB (ss, bcs, 85 °C, 2.4 GHz LO), phase margins at least 61.2°.
+   * - C2
+     - The gain rows were held on the schematic only, so a drawn core could lose gain unseen (S1).
+     - hides a binding row
+     - The core has its layout key in the locked configuration, so the gain rows simulate the extracted core. signoff/core.toml holds DRC, LVS, extraction and the Cpar row on the core alone.
+     - gain rows; core configuration
+     - The drawn core is clean in DRC and LVS. demod on the merged extracted core gives 34.27 dB at tt and 2.4 GHz LO.
+   * - C3
+     - The schematic core measured 284 to 289 fF with 10 fF of estimated wire on each Gm output, so the drawn wiring had about 15 fF to spend.
+     - blocks Cpar after layout
+     - The drawn Gm output runs as one straight line from the pair's drains to the switch sources, and the PCells' Metal1 stripes are cut back to short windows.
+     - Cpar row in the core configuration
+     - 294.1 fF at tt, 291.4 fF at ss_cold, 300.0 fF at ss_hot and 298.7 fF at ff_hot on the extracted core, met with no margin at ss_hot.
+   * - C4
+     - lo_driver's port inp was connected to nothing, the design note on the divider's start described a pulse that no bench has, and the I/Q gain imbalance row had no mismatch run.
+     - misleads readers; leaves a stretch row unshown
+     - The port was removed. The note now says how the divider starts in the runs. A short .ac bench (iq_balance) gives the imbalance over 30 samples.
+     - iq_imbalance_mismatch stretch row
+     - −0.201 / +0.214 dB at mean ∓ 3 sigma of 30 samples, just past the 0.2 dB stretch row, which gates nothing.

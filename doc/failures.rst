@@ -54,6 +54,15 @@ Slow switch gate bias
 Gm CMFB windup
    While the gates charged, the control node of gm_cmfb was held at vss, and 10 µA into 8.5 pF needed about 360 ns to bring it back. Degeneration of the error-amplifier pair (21 kΩ each side) allows a 2 pF capacitor at the same crossover, and a 5 µA clamp keeps the node off vss. The clamp leaks under 0.1 µA at the working point, about 4 mV of Gm common mode.
 
+Rectified switch current
+   PSP's ids operating output is positive whichever way the channel conducts, so the first switch_dc averaged a rectified current (21 µA a switch at tt) while the TIA's input and output common modes differed by 1.8 mV. switch_dc now gives ids the sign of each switch's drain-source voltage at every time step, and reads −0.19 µA signed against 23.4 µA rectified at tt.
+
+Drawn Cpar of 318 to 328 fF
+   The first drawn core kept the full-length Metal1 stripes of the kit's PCells on every drain and source, and the stripes of the Gm outputs coupled to the tail and cascode-source stripes beside them, about 51 fF a node. The layout script now keeps contacts and Metal1 only in a short window on those stripes, with drain and source windows offset, and the wiring on each Gm output is about 15 fF. The extraction is capacitance only, so the added diffusion resistance (about 1 Ω on the pair drains and 6 Ω on the cascode drains, by hand estimate) is not simulated.
+
+Extracted core too slow
+   Magic extracts every finger as a device, 724 devices against the schematic's 32, and demod on that netlist did not finish within 10 minutes. layout/merge_fingers.py merges the fingers of each device back into one instance and keeps every extracted capacitor.
+
 TIA
 ---
 
@@ -100,7 +109,7 @@ LO chain
 --------
 
 Divider held balanced
-   The level converter input is AC-coupled, so at the operating point both clocks are equal and the divider sits at its balanced state, which a symmetric netlist can keep for the whole run (0.3 mV of gate swing at ss_hot). The lo_phase bench injects a 100 ps, 50 µA pulse into ip at the start, standing in for the noise that starts a real divider.
+   The level converter input is AC-coupled, so at the operating point both clocks are equal and a perfectly symmetric divider could sit at its balanced state. No bench injects a start pulse. In the lo_phase runs the divider left that state from the operating point's own residual imbalance, in whichever direction it gave, and two nominal runs at tt started it in opposite directions. The phase figure is signed on the gate voltages, so either start gives the same error.
 
 Clock pair that did not steer
    A 0.4 V clock swing hung from vdd left the off clock device 0.64 V above the tail node, and the divider followed the clock. The clock low level must sit below the tail node plus a threshold.

@@ -54,22 +54,31 @@ The doc folder holds the design review with the runs that cover its findings (De
 
 ## Use
 
-    make typ     # whole demodulator at tt, 2.4 GHz LO: I and Q gain, I/Q phase, output DC
-    make test    # pytest, then signoff run on every configuration in signoff/
+    make typ       # whole demodulator at tt, 2.4 GHz LO: I and Q gain, I/Q phase, output DC
+    make test      # pytest, then signoff run on every configuration in signoff/
+    make core-gds  # draws the core into build/gds/core.gds
+    make core-pex  # extracts the core, then Cpar and the gain at tt on the extracted core
 
 `make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. Each target installs the Python packages that it needs (numpy, pytest).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command that is installed on the design machines (`signoff help`). It runs every bench at the locked corners (tt; ss at 1.08 V and −40 °C; ss at 1.08 V and 85 °C; ff at 1.32 V and 85 °C), with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the limits in signoff/tinsel_iq.limits.toml, a locked copy that is never edited. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command that is installed on the design machines (`signoff help`). `make test` runs it on three configurations. signoff/tinsel_iq.toml runs every bench at the locked corners (tt; ss at 1.08 V and −40 °C; ss at 1.08 V and 85 °C; ff at 1.32 V and 85 °C), with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the limits in signoff/tinsel_iq.limits.toml, a locked copy that is never edited. signoff/crossings.toml runs the gain, switch DC, loop and gate stress rows at the crossings of the specification's ranges. signoff/core.toml judges the drawn core alone: DRC, LVS, extraction and its Cpar row. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+## Core layout
+
+![The drawn core: both Gm stages above, both quads between them and the NMOS rows](doc/core_layout.png)
+
+The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.db script that places the kit's PCells. Each Gm's NMOS and PMOS pairs are interdigitated in one row with a dummy at each end, each quad's four switches share one common-centroid row, and the Q half is the mirror image of the I half. Each Gm output runs as one straight line from the pair's drains to the switch sources. Magic extracts every finger as its own device, so layout/merge_fingers.py merges the fingers of each device back into one instance, with every extracted capacitor kept, and the locked rows simulate that netlist in place of the schematic core (`make core-netlist`). The picture is drawn by layout/core_png.py.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level tinsel_iq |
+| layout/ | the core's layout script, the finger merger for its extraction, and the script that draws its picture |
 | bench/ | ngspice decks, one a bench |
 | tinsel_iq/ | measurement code: tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling |
-| tests/ | pytest cases of the measurement code; tests/cases holds inputs written for them |
+| tests/ | pytest cases of the measurement code; tests/cases holds inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, headroom table and design notes |
