@@ -180,6 +180,25 @@ def pair_units(units):
     return ["a" if k % 4 in (0, 3) else "b" for k in range(units)]
 
 
+def interdigitate(device, tie_side, top_net, bottom_net):
+    # 40 units of two fingers in ABBA order between two dummy fingers
+    gates = {"a": [], "b": []}
+    drains = {"a": [], "b": []}
+    for k, side in enumerate(pair_units(40)):
+        gates[side] += [2 * k + 1, 2 * k + 2]
+        drains[side].append(2 * k + 2)
+    device.dummy_tie(0, 0, tie_side)
+    device.dummy_tie(81, 82, tie_side)
+    top_y = device.gate_bar(gates["a"], "top")
+    bottom_y = device.gate_bar(gates["b"], "bottom")
+    for y, first in ((top_y, gates["a"][0]), (bottom_y, gates["b"][0])):
+        hwire(half, "m2", 0.0, device.gate(first) + 0.2, y, 0.26)
+        via1(half, device.gate(first), y, m1=False)
+    nets[top_net] = ("m2", 0.3, top_y)
+    nets[bottom_net] = ("m2", 0.3, bottom_y)
+    return drains
+
+
 # one gm and its quad, drawn for the q side and mirrored for the i side
 half = layout.create_cell("core_half")
 X0 = 1.5
@@ -212,21 +231,7 @@ nets["ibn"] = ("m1", ncasc.gate(0), ibn_y)
 
 # nmos pair
 pair = Device(half, "nmos", 410.0, 0.4, 82, X0, tail.top + 2.0)
-units = pair_units(40)
-gates = {"a": [], "b": []}
-drains = {"a": [], "b": []}
-for k, side in enumerate(units):
-    gates[side] += [2 * k + 1, 2 * k + 2]
-    drains[side].append(2 * k + 2)
-pair.dummy_tie(0, 0, "bottom")
-pair.dummy_tie(81, 82, "bottom")
-gnp_y = pair.gate_bar(gates["a"], "top")
-gnn_y = pair.gate_bar(gates["b"], "bottom")
-for y, first in ((gnp_y, gates["a"][0]), (gnn_y, gates["b"][0])):
-    hwire(half, "m2", 0.0, pair.gate(first) + 0.2, y, 0.26)
-    via1(half, pair.gate(first), y, m1=False)
-nets["gnp"] = ("m2", 0.3, gnp_y)
-nets["gnn"] = ("m2", 0.3, gnn_y)
+drains = interdigitate(pair, "bottom", "gnp", "gnn")
 ntail_stripes = list(range(1, 82, 2)) + [0, 82]
 ntail_y = pair.y + 2.5
 gm_n_y = pair.y + 0.6
@@ -318,21 +323,7 @@ for net, x in gm_lines.items():
 # pmos pair and tail in the vdd well
 y_ppair = y_ntap_cascode + 1.24 + 1.8 + 2.6
 ppair = Device(half, "pmos", 984.0, 0.2, 82, centre - (82 * 0.58 + 0.3) / 2, y_ppair)
-units = pair_units(40)
-gates = {"a": [], "b": []}
-drains = {"a": [], "b": []}
-for k, side in enumerate(units):
-    gates[side] += [2 * k + 1, 2 * k + 2]
-    drains[side].append(2 * k + 2)
-ppair.dummy_tie(0, 0, "top")
-ppair.dummy_tie(81, 82, "top")
-gpp_y = ppair.gate_bar(gates["a"], "top")
-gpn_y = ppair.gate_bar(gates["b"], "bottom")
-for y, first in ((gpp_y, gates["a"][0]), (gpn_y, gates["b"][0])):
-    hwire(half, "m2", 0.0, ppair.gate(first) + 0.2, y, 0.26)
-    via1(half, ppair.gate(first), y, m1=False)
-nets["gpp"] = ("m2", 0.3, gpp_y)
-nets["gpn"] = ("m2", 0.3, gpn_y)
+drains = interdigitate(ppair, "top", "gpp", "gpn")
 casc_n_y, casc_p_y = ppair.y + 0.5, ppair.y + 1.4
 ppair.strap(drains["a"], casc_n_y)
 ppair.strap(drains["b"], casc_p_y)
