@@ -145,7 +145,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - overstresses the switch oxide at every LO start
      - An own row in the crossings configuration holds the largest gate-source voltage of every switch, in a run that stops 2fLO three times and starts it again, to 1.65 V.
      - gate_vgs row (lo_restart bench) at ss and ff, −40 °C and 1.32 V
-     - Met with little margin: 1.645 V at ss and 1.549 V at ff (``signoff sim signoff/crossings.toml lo_restart``, schematic core). No clamp was added.
+     - Not met on the extracted core: 1.682 V at ss and 1.634 V at ff in the clean-clone sign-off run of the crossings configuration, against 1.645 V and 1.549 V on the schematic core (``signoff sim signoff/crossings.toml lo_restart``). No clamp or change of the drivers' resting state has been designed yet, and the row stands on the pending list.
    * - R14
      - PSP's ids is positive whichever way the channel conducts, so switch_dc averaged a rectified current, 21 µA a switch at tt, while the real DC was under 1 µA.
      - measures the wrong figure for a binding row
@@ -157,7 +157,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - leaves corners unshown
      - signoff/crossings.toml, run by ``make test``: ss at 85 °C and 1.08 V with bcs passives, ff at −40 °C and 1.32 V, ff at 85 °C and 1.08 V with bcs passives, with the gain, switch DC and three margin rows, and the gate stress row.
      - the crossings configuration
-     - Met on the schematic core before the LO and switch_dc changes: gain at least 30.5 dB (ss, bcs, 85 °C, 2.4 GHz LO), phase margins at least 61.2°.
+     - Met on the extracted core in the clean-clone sign-off run of the crossings configuration: gain at least 30.72 dB (ss, bcs, 85 °C, 2.4 GHz LO), switch DC at most 0.245 %, phase margins at least 64.8° (DM), 60.8° (CM) and 65.5° (Gm CM). The gate stress row is R13.
    * - C2
      - The gain rows were held on the schematic only, so a drawn core could lose gain unseen (S1).
      - hides a binding row
