@@ -163,7 +163,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - hides a binding row
      - The core has its layout key in the locked configuration, so the gain rows simulate the extracted core. signoff/core.toml holds DRC, LVS, extraction and the Cpar row on the core alone.
      - gain rows; core configuration
-     - The drawn core is clean in DRC and LVS. demod on the merged extracted core gives 34.27 dB at tt and 2.4 GHz LO.
+     - The drawn core is clean in DRC and LVS. In the clean-clone sign-off run the gain on the merged extracted core is 34.3 dB at tt and at least 32.5 dB (ss_hot) at 2.4 GHz LO. The merged netlist reads 224.6 fF of Cpar at tt against 294.1 fF on Magic's own netlist, so the gain rows see a lighter Gm output node than the drawn core has. That fault of the merger is open on the pending list.
    * - C3
      - The schematic core measured 284 to 289 fF with 10 fF of estimated wire on each Gm output, so the drawn wiring had about 15 fF to spend.
      - blocks Cpar after layout
