@@ -151,7 +151,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - measures the wrong figure for a binding row
      - switch_dc gives ids the sign of each switch's drain-source voltage at every time step.
      - switch_dc row and its 30 samples; pytest cases with a switch conducting both ways; the switch DC fault
-     - At tt −0.19 µA signed against 23.4 µA rectified, 0.010 % of the branch current, and 0.95 % at 3 sigma of 30 samples (schematic core).
+     - On the schematic core, before the layout key (``signoff sim signoff/tinsel_iq.toml switch_dc --corner tt --samples 30``): −0.19 µA signed against 23.4 µA rectified at tt, 0.010 % of the branch current, and 0.95 % at 3 sigma. On the merged extracted core in the clean-clone sign-off run: 0.24 % at tt, 0.34 % at ss_cold and 1.13 % at 3 sigma.
    * - C1
      - The crossings of the specification's ranges had not been run.
      - leaves corners unshown
@@ -175,4 +175,4 @@ The first circuit was read against its own runs, and the revised plan against th
      - misleads readers; leaves a stretch row unshown
      - The port was removed. The note now says how the divider starts in the runs. A short .ac bench (iq_balance) gives the imbalance over 30 samples.
      - iq_imbalance_mismatch stretch row
-     - −0.201 / +0.214 dB at mean ∓ 3 sigma of 30 samples, just past the 0.2 dB stretch row, which gates nothing.
+     - On the schematic core (``signoff sim signoff/tinsel_iq.toml iq_balance --corner tt --samples 30``) −0.201 / +0.214 dB at mean ∓ 3 sigma, and on the merged extracted core in the clean-clone sign-off run −0.164 / +0.171 dB. The stretch row gates nothing.

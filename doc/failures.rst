@@ -55,7 +55,7 @@ Gm CMFB windup
    While the gates charged, the control node of gm_cmfb was held at vss, and 10 µA into 8.5 pF needed about 360 ns to bring it back. Degeneration of the error-amplifier pair (21 kΩ each side) allows a 2 pF capacitor at the same crossover, and a 5 µA clamp keeps the node off vss. The clamp leaks under 0.1 µA at the working point, about 4 mV of Gm common mode.
 
 Rectified switch current
-   PSP's ids operating output is positive whichever way the channel conducts, so the first switch_dc averaged a rectified current (21 µA a switch at tt) while the TIA's input and output common modes differed by 1.8 mV. switch_dc now gives ids the sign of each switch's drain-source voltage at every time step, and reads −0.19 µA signed against 23.4 µA rectified at tt.
+   PSP's ids operating output is positive whichever way the channel conducts, so the first switch_dc averaged a rectified current (21 µA a switch at tt) while the TIA's input and output common modes differed by 1.8 mV. switch_dc now gives ids the sign of each switch's drain-source voltage at every time step, and reads −0.19 µA signed against 23.4 µA rectified at tt (``signoff sim signoff/tinsel_iq.toml switch_dc --corner tt`` on the schematic core).
 
 Drawn Cpar of 318 to 328 fF
    The first drawn core kept the full-length Metal1 stripes of the kit's PCells on every drain and source, and the stripes of the Gm outputs coupled to the tail and cascode-source stripes beside them, about 51 fF a node. The layout script now keeps contacts and Metal1 only in a short window on those stripes, with drain and source windows offset, and the wiring on each Gm output is about 15 fF. The extraction is capacitance only, so the added diffusion resistance (about 1 Ω on the pair drains and 6 Ω on the cascode drains, by hand estimate) is not simulated.
