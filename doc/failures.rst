@@ -63,6 +63,9 @@ Drawn Cpar of 318 to 328 fF
 Extracted core too slow
    Magic extracts every finger as a device, 724 devices against the schematic's 32, and demod on that netlist did not finish within 10 minutes. layout/merge_fingers.py merges the fingers of each device back into one instance and keeps every extracted capacitor.
 
+Merged core 70 fF light on each Gm output
+   The first merged netlist read 224.6 fF of Cpar at tt against 294.1 fF on Magic's finger-by-finger netlist. The kit's PSP cards set the outer fringe capacitance to cfrw/ng, so a device with ng fingers carries one finger's fringe, while each extracted finger, with ng = 1, carries its own. One nmos of 200/0.4 µm read 39 fF less drain capacitance as one device of 40 fingers than as 40 fingers, which is 2e-16 F/µm × 200 µm × 39/40, and an 8-finger nmos and a 20-finger pmos read 6.3 and 9.5 fF less, as the same formula gives, at two biases. layout/merge_fingers.py now reads cfrw from the kit and adds the missing fringe as a fixed capacitor from the gate to each side of every merged device. The merged core then reads 294.0 fF at tt and 299.96 fF at ss_hot (``signoff sim signoff/tinsel_iq.toml core``), against 294.1 and 299.99 fF on Magic's netlist, and a pytest case compares one merged device with its fingers in ngspice. Cpar is therefore met with 0.04 fF to spare at ss_hot.
+
 TIA
 ---
 

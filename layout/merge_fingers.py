@@ -1,6 +1,7 @@
 """Merge the fingers that Magic extracts as separate devices back into one instance each."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -10,8 +11,36 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.I)
 
 
+PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+PSP_MODEL = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+CFRW = re.compile(r"\bcfrw\s*=\s*'\s*([0-9.]+e[-+]?[0-9]+)\s*/\s*ng\s*'", re.I)
+
+
 class MergeError(Exception):
     pass
+
+
+def outer_fringe(text):
+    """Outer fringe capacitance per um of width of one finger, by device, from the kit's PSP cards."""
+    fringe = {}
+    for device, model in PSP_MODEL.items():
+        start = re.search(rf"^\.model\s+{model}\s", text, re.M | re.I)
+        if not start:
+            raise MergeError(f"the kit's parameters hold no model {model}")
+        card = text[start.end():]
+        following = re.search(r"^\.model\s", card, re.M | re.I)
+        match = CFRW.search(card[:following.start()] if following else card)
+        if not match:
+            raise MergeError(f"cannot read cfrw of {model} in the kit's parameters")
+        fringe[device] = float(match.group(1))
+    return fringe
+
+
+def kit_fringe():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MergeError("PDK_ROOT is not set")
+    return outer_fringe((Path(root) / PARAMETERS).read_text())
 
 
 def value(text):
@@ -33,7 +62,7 @@ def joined_lines(text):
     return lines
 
 
-def merge(text):
+def merge(text, fringe):
     lines = joined_lines(text)
     groups = {}
     order = []
@@ -85,6 +114,14 @@ def merge(text):
             f"w={group['w'] * 1e6:.6g}u l={length} ng={group['ng']} "
             f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
             f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u pre_layout=0")
+
+        # The kit divides the outer fringe by ng, so a merged device keeps one
+        # finger's worth of it where Magic's fingers each carry their own.
+        # The missing part is a fixed capacitance on either side of the gate.
+        missing = fringe[model] * group["w"] * 1e6 * (1 - 1 / group["ng"])
+        if missing > 0:
+            devices.append(f"CFM{number}d {group['drain']} {gate} {missing:.6g}")
+            devices.append(f"CFM{number}s {group['source']} {gate} {missing:.6g}")
     header = [f"* fingers merged by layout/merge_fingers.py: {fingers} fingers into {len(order)} devices"]
     return "\n".join(header + kept[:ends[0]] + devices + kept[ends[0]:]) + "\n", fingers, len(order)
 
@@ -95,7 +132,7 @@ def main(argv=None):
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
     try:
-        text, fingers, devices = merge(args.source.read_text())
+        text, fingers, devices = merge(args.source.read_text(), kit_fringe())
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
