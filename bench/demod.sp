@@ -35,7 +35,9 @@ cqn outqn 0 2p
 rqn outqn 0 10k
 
 .save v(vdd) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
-.tran 5p 150n 0 5p
+* Steps up to 10 ps. At tt a 5 ps limit moved the gain by 0.02 dB and the
+* I/Q phase by 0.01 deg, at 1.7 times the run time.
+.tran 5p 150n 0 10p
 
 .control
 run

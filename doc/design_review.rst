@@ -143,9 +143,9 @@ The first circuit was read against its own runs, and the revised plan against th
    * - R13
      - The switch gates are AC-coupled, so the first edge after a stop of 2fLO can lift a gate by a whole swing above its bias, past the kit's 1.65 V.
      - overstresses the switch oxide at every LO start
-     - An own row in the crossings configuration holds the largest gate-source voltage of every switch, in a run that stops 2fLO three times and starts it again, to 1.65 V.
+     - Every driver rests high while 2fLO is stopped and at power-up, so each gate recentres at vgate with its driver high and the first edge after a start pulls it down. The first stage's pmos bias diode is 0.7 µm wide against 1 µm, which makes the resting pmos the stronger device at every corner. An own row in the crossings configuration holds the largest gate-source voltage of every switch, in a run that stops 2fLO three times and starts it again, to 1.65 V.
      - gate_vgs row (lo_restart bench) at ss and ff, −40 °C and 1.32 V
-     - Not met on the extracted core: 1.682 V at ss and 1.634 V at ff in the clean-clone sign-off run of the crossings configuration, against 1.645 V and 1.549 V on the schematic core (``signoff sim signoff/crossings.toml lo_restart``). No clamp or change of the drivers' resting state has been designed yet, and the row stands on the pending list.
+     - With the drivers resting low the row read 1.682 V at ss and 1.634 V at ff on the extracted core (clean-clone sign-off run of the crossings configuration). Resting high, it reads 1.552 V at ss and 1.476 V at ff (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and ``--corner ff_cold``, merged core). A 0.5 µm diode gave 1.379 V at ss, but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V, and 0.7 µm gives 1.153 V there.
    * - R14
      - PSP's ids is positive whichever way the channel conducts, so switch_dc averaged a rectified current, 21 µA a switch at tt, while the real DC was under 1 µA.
      - measures the wrong figure for a binding row

@@ -140,3 +140,6 @@ PMOS differential first stage in the driver
 
 Four-stage drivers
    An extra buffer stage added about 0.96 ps of its own mismatch, and the drivers went back to three stages.
+
+Switch gates lifted past 1.65 V after a stop of 2fLO
+   With the first driver stage balanced at rest, its output sat at 0.44 to 0.65 V while 2fLO was stopped and every driver rested low. Each gate recentred at vgate with its driver low, and the first rising edge after the restart lifted it by a whole coupled swing. At ss, −40 °C and 1.32 V, vgate also fell from 1.17 V running to 0.93 V stopped, and the gates reached 2.1 V, 1.67 to 1.68 V above the switch channels. The first stage's pmos bias diode is now 0.7 µm wide where it was 1 µm, so that at rest the pmos is the stronger device and every driver output sits high at each locked and crossing corner (an operating-point run of four drivers). A 0.5 µm diode rested high more firmly but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V.
