@@ -34,7 +34,8 @@ rqn outqn 0 10k
 
 .save v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
 .save v(xdut.xcore.gmip) v(xdut.xcore.gmin) v(xdut.xcore.gmqp) v(xdut.xcore.gmqn)
-.tran 20p 700n 0 20p
+* steps up to 100 ps: at tt a 20 ps limit gave the same settling to 0.1 ns
+.tran 20p 700n 0 100p
 
 .control
 run
