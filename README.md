@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off command that is installed on the desig
 
 ![The drawn core: both Gm stages above, both quads between them and the NMOS rows](doc/core_layout.png)
 
-The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.db script that places the kit's PCells. Each Gm's NMOS and PMOS pairs are interdigitated in one row with a dummy at each end, each quad's four switches share one common-centroid row, and the Q half is the mirror image of the I half. Each Gm output runs as one straight line from the pair's drains to the switch sources. Magic extracts every finger as its own device, so layout/merge_fingers.py merges the fingers of each device back into one instance, with every extracted capacitor kept, and the locked rows simulate that netlist in place of the schematic core (`make core-netlist`). The picture is drawn by layout/core_png.py.
+The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.db script that places the kit's PCells. Each Gm's NMOS and PMOS pairs are interdigitated in one row with a dummy at each end, each quad's four switches share one common-centroid row, and the Q half is the mirror image of the I half. Each Gm output runs as one straight line from the pair's drains to the switch sources. Magic extracts every finger as its own device, so layout/merge_fingers.py merges the fingers of each device back into one instance, with every extracted capacitor kept, and the locked rows simulate that netlist in place of the schematic core (`make core-netlist`). The kit's PSP cards give a device of ng fingers the outer fringe capacitance of one finger, so the merger adds the fringe of the other fingers as fixed capacitors from the gate to the drain and to the source, read from the kit's cfrw. The merged netlist then reads the Cpar of Magic's own. The picture is drawn by layout/core_png.py.
 
 ## Layout of the repository
 
