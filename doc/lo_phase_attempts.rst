@@ -163,7 +163,7 @@ A nominal run of attempt 1 at tt (the lo_phase deck without mismatch, with cross
 
 Attempts 2 and 3 were sized from the budget above. Each device written as several instances stands for separately drawn fingers, each with its own length error, as Magic extracts them. The first try at attempt 2 also took the PMOS of the first two driver stages to L = 0.2 µm (W × 1.5), doubled the first-stage NMOS and drew every finger as its own single-finger instance. It read 1.147 V of gate fundamental at tt, and 0.006 V at ss_cold and 0.002 V at ss_hot at 2.5 GHz LO, where at ss_hot the first stage's output swung 0.47 V about 0.33 V and the second stage no longer switched (nominal runs with the same commands as attempt 2), so no samples were run on it. Attempt 2 as recorded keeps the first cut's sizes and only splits the driver PMOS. Its sigma fell from 1.34° to 1.17°, against the 1.02° that the budget gives when the three PMOS length terms shrink by √3, √3 and √6. It lost the gate fundamental at ss_hot, because three single-finger devices carry more drain area than one three-finger device, on the node that limits the chain at ss_hot, where the first cut has only 48 mV of margin (1.148 V, ``signoff sim signoff/tinsel_iq.toml lo_phase --corner ss_hot --at flo=2.5e9 --samples 0 -j 1``).
 
-Attempt 3 draws the first-stage PMOS as finger pairs, which share their drains and have less drain area than the first cut's device, and gives the divider 1.5 times the current and 1.5 times the clock device area. It meets lo_fundamental at every locked corner with more margin than the first cut, and its sigma of 1.00° is the lowest of the attempts. The separately drawn fingers are worth 1.31° against 1.00° of sigma on it. Its nominal error of −0.83° is four times the 0.2° that the row needs, and the duty at the clock gates moved with it from 49.93 % to 49.75 %. The cause of that shift was not isolated. A first try at attempt 3 also ran the level converter's second stage at 3 mA into 200 Ω with 24/0.13 µm pairs. The larger pairs slowed the first stage's output from 29.9 to 15.7 mV/ps and the clock at the latch gates from 18.8 to 15.5 mV/ps, and it read −1.02° nominal with a duty of 49.70 % (nominal runs with the same commands), so the level converter went back to the first cut before the samples were run.
+Attempt 3 draws the first-stage PMOS as finger pairs, which share their drains and have less drain area than the first cut's device, and gives the divider 1.5 times the current and 1.5 times the clock device area. It meets lo_fundamental at every locked corner with more margin than the first cut, and its sigma of 1.00° is the lowest of the attempts. The separately drawn fingers are worth 1.31° against 1.00° of sigma on it. The same perturbation runs on attempt 3 give 0.94° of sigma, with the level converter's 0.19° taken from the first cut, since it was not changed and not rerun. The four drivers give 0.68°, and the largest term in each is now the first-stage NMOS threshold (0.18°), beside the PMOS length terms of 0.15° (first stage, three instances), 0.17° (second stage, three) and 0.08° (third stage, six). The divider gives 0.62°, of which 0.58° is the clock device thresholds (about 0.40° from each track clock device). Its nominal error of −0.83° is four times the 0.2° that the row needs, and the duty at the clock gates moved with it from 49.93 % to 49.75 %. The cause of that shift was not isolated. A first try at attempt 3 also ran the level converter's second stage at 3 mA into 200 Ω with 24/0.13 µm pairs. The larger pairs slowed the first stage's output from 29.9 to 15.7 mV/ps and the clock at the latch gates from 18.8 to 15.5 mV/ps, and it read −1.02° nominal with a duty of 49.70 % (nominal runs with the same commands), so the level converter went back to the first cut before the samples were run.
 
 Three attempts of the new design were made and none meets the lo_phase row, so the first cut stays in place and the row stays pending. The budget accounts for the remaining sigma: the driver PMOS length errors, reduced but not removed by separately drawn fingers, and the thresholds of the divider's track clock devices, whose term falls by only √1.5 for the 1.5 times larger devices of attempt 3 at the same clock slope. Closing the row needs the driver and divider changes named at the end of the budget, with a clock current that grows with the clock device area, and a nominal error held within 0.2° block by block as that load grows.
 
