@@ -167,4 +167,6 @@ Attempt 3 draws the first-stage PMOS as finger pairs, which share their drains a
 
 Three attempts of the new design were made and none meets the lo_phase row, so the first cut stays in place and the row stays pending. The budget accounts for the remaining sigma: the driver PMOS length errors, reduced but not removed by separately drawn fingers, and the thresholds of the divider's track clock devices, whose term falls by only √1.5 for the 1.5 times larger devices of attempt 3 at the same clock slope. Closing the row needs the driver and divider changes named at the end of the budget, with a clock current that grows with the clock device area, and a nominal error held within 0.2° block by block as that load grows.
 
+After these attempts the first cut's driver bias changed so that every driver rests high while 2fLO is stopped (the first stage's pmos bias diode 0.7 µm wide against 1 µm), and the merged core gained the outer fringe of its fingers. The first cut then reads sigma 1.21°, mean −0.69°, mean − 3 sigma −4.33° over the same 30 samples, and 1.153 V of gate fundamental at ss_hot and 2.5 GHz LO (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 4`` and ``--corner ss_hot --at flo=2.5e9 --samples 0 -j 1``). The attempts above were run on the earlier bias and were not rerun.
+
 A duty error of the clock into the divider does not turn into I/Q phase error by the rule of 180° times the duty error on this divider. One sigma of threshold on a first-stage pair device of the level converter moved the duty at the clock gates by 0.033 % and the phase by 0.012°, against the 0.06° that the rule gives, while one sigma of a second-stage load moved the duty by 0.01 % and the phase by 0.11°. The clock devices switch on their own single-ended gate voltages, not at the differential crossing that the duty measure uses, so the level converter's duty figure does not bound its share of the phase error.
