@@ -121,7 +121,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - blocks lo_phase
      - A per-stage budget of about 0.46° of sigma, the nominal error held within 0.2°, and a new topology chosen from it.
      - lo_phase row over 30 samples; the design note LO quadrature phase over mismatch
-     - Not met. The first attempt of the new design (two long-channel first-stage inverters with a cross-coupled pair, driver PMOS at 0.2 µm) gave a sigma of 0.985° and −3.76° at mean − 3 sigma, and its gates did not switch at 2.5 GHz LO at ss_cold and ss_hot, so the first cut was kept. Its stages took 61 to 93 ps, and at that delay the current-mismatch terms dominate. The row stays pending with the first cut's figure. The full per-stage budget table has not been written yet.
+     - Not met after three attempts of the new design, recorded in the design note LO quadrature phase over mismatch with the per-stage budget of the first cut. The budget sums to 1.29° of sigma against 0.46° (level converter 0.19°, divider 0.71°, four drivers 1.06°), mostly the driver PMOS length errors and the thresholds of the divider's track clock devices, and the first cut's nominal error is −0.21° at the divider outputs and −0.06° in the drivers. The best attempt that meets lo_fundamental (attempt 3: driver PMOS as separately drawn finger pairs, divider at 1.5 times the current and clock device area) read sigma 1.00° and −3.82° at mean − 3 sigma, with −0.83° of nominal error, so the first cut was kept. With its drivers resting high (R13) the first cut reads sigma 1.21° and −4.33° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``, merged core), and the row stays pending with that figure.
    * - R10
      - A peak-to-peak swing check at 2.5 GHz LO passes a divider that toggles on every other edge, because the drivers square up whatever reaches them.
      - passes a dead LO at the band edge
@@ -139,13 +139,13 @@ The first circuit was read against its own runs, and the revised plan against th
      - can time out the locked rows and CI
      - layout/merge_fingers.py merges each device's fingers back into one instance and keeps every extracted capacitor. switch_dc groups parallel devices into one switch.
      - the extracted demod and powerup run times; switch_dc with a finger-split case netlist
-     - The extraction gives 724 devices against the schematic's 32, and demod on it did not finish in 10 minutes. Merged, it has 36 devices. switch_dc finds eight switches in a finger-split case netlist (pytest). The run times are given in the README.
+     - The extraction gives 724 devices against the schematic's 32, and demod on it did not finish in 10 minutes. Merged, it has 34 MOS devices, and the merger adds the outer fringe that the kit's cards keep for one finger only (C2). switch_dc finds eight switches in a finger-split case netlist (pytest). demod takes steps up to 10 ps and powerup up to 100 ps, which moved the gain by 0.02 dB and the settling by under 0.1 ns at tt. The clean-clone sign-off run, pinned to two cores, took 42.5 minutes and 84 CPU-minutes in all, within the 150 CPU-minutes. The run times are given in the README.
    * - R13
      - The switch gates are AC-coupled, so the first edge after a stop of 2fLO can lift a gate by a whole swing above its bias, past the kit's 1.65 V.
      - overstresses the switch oxide at every LO start
      - Every driver rests high while 2fLO is stopped and at power-up, so each gate recentres at vgate with its driver high and the first edge after a start pulls it down. The first stage's pmos bias diode is 0.7 µm wide against 1 µm, which makes the resting pmos the stronger device at every corner. An own row in the crossings configuration holds the largest gate-source voltage of every switch, in a run that stops 2fLO three times and starts it again, to 1.65 V.
      - gate_vgs row (lo_restart bench) at ss and ff, −40 °C and 1.32 V
-     - With the drivers resting low the row read 1.682 V at ss and 1.634 V at ff on the extracted core (clean-clone sign-off run of the crossings configuration). Resting high, it reads 1.552 V at ss and 1.476 V at ff (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and ``--corner ff_cold``, merged core). A 0.5 µm diode gave 1.379 V at ss, but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V, and 0.7 µm gives 1.153 V there.
+     - With the drivers resting low the row read 1.682 V at ss and 1.634 V at ff on the extracted core (clean-clone sign-off run of the crossings configuration). Resting high, it reads 1.552 V at ss and 1.476 V at ff on the merged core, in the clean-clone sign-off run and in ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and ``--corner ff_cold``. A 0.5 µm diode gave 1.379 V at ss, but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V, and 0.7 µm gives 1.153 V there.
    * - R14
      - PSP's ids is positive whichever way the channel conducts, so switch_dc averaged a rectified current, 21 µA a switch at tt, while the real DC was under 1 µA.
      - measures the wrong figure for a binding row
@@ -157,13 +157,13 @@ The first circuit was read against its own runs, and the revised plan against th
      - leaves corners unshown
      - signoff/crossings.toml, run by ``make test``: ss at 85 °C and 1.08 V with bcs passives, ff at −40 °C and 1.32 V, ff at 85 °C and 1.08 V with bcs passives, with the gain, switch DC and three margin rows, and the gate stress row.
      - the crossings configuration
-     - Met on the extracted core in the clean-clone sign-off run of the crossings configuration: gain at least 30.72 dB (ss, bcs, 85 °C, 2.4 GHz LO), switch DC at most 0.245 %, phase margins at least 64.8° (DM), 60.8° (CM) and 65.5° (Gm CM). The gate stress row is R13.
+     - Met on the extracted core in the clean-clone sign-off run of the crossings configuration: gain at least 29.79 dB (ss, bcs, 85 °C, 2.4 GHz LO), switch DC at most 0.221 %, phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The gate stress row is R13.
    * - C2
      - The gain rows were held on the schematic only, so a drawn core could lose gain unseen (S1).
      - hides a binding row
      - The core has its layout key in the locked configuration, so the gain rows simulate the extracted core. signoff/core.toml holds DRC, LVS, extraction and the Cpar row on the core alone.
      - gain rows; core configuration
-     - The drawn core is clean in DRC and LVS. In the clean-clone sign-off run the gain on the merged extracted core is 34.3 dB at tt and at least 32.5 dB (ss_hot) at 2.4 GHz LO. The merged netlist reads 224.6 fF of Cpar at tt against 294.1 fF on Magic's own netlist, so the gain rows see a lighter Gm output node than the drawn core has. That fault of the merger is open on the pending list.
+     - The drawn core is clean in DRC and LVS. The first merged netlist read 224.6 fF of Cpar at tt against 294.1 fF on Magic's own, because the kit's PSP cards give a multi-finger device the outer fringe of one finger. The merger now adds the other fingers' fringe, and the merged core reads 294.0 fF at tt and 299.96 fF at ss_hot (``signoff sim signoff/tinsel_iq.toml core``). In the clean-clone sign-off run the gain on the merged extracted core is 33.9 dB at tt and at least 31.9 dB (ss_hot) at 2.4 GHz LO.
    * - C3
      - The schematic core measured 284 to 289 fF with 10 fF of estimated wire on each Gm output, so the drawn wiring had about 15 fF to spend.
      - blocks Cpar after layout

@@ -26,35 +26,35 @@ With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted ch
 
 ## Results
 
-Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (commit "List the gate stress row at ss, -40 C and 1.32 V as not met on the extracted core"), which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml. The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. The merged netlist reads 70 fF less on each Gm output than Magic's own (224.6 fF against 294.1 fF at tt), a fault of the merger that is not found yet and stands in signoff/pending, so the rows on "merged" see a lighter Gm output node than the drawn core has.
+Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (commit "List the level converter's duty against its budget as not met"), which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml. The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction.
 
 | Figure | tt | Worst | Limit | Bench | Netlist |
 |---|---|---|---|---|---|
-| conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 34.3 dB | 32.5 dB (ss_hot) | at least 28 dB | demod | merged |
-| conversion gain, 0.9 GHz LO | 34.6 dB | 33.0 dB (ss_hot) | at least 28 dB | demod | merged |
-| I/Q phase error, untrimmed, 2.4 GHz LO | −0.26° | | | demod | merged |
-| I/Q gain imbalance, 2.4 GHz LO | 0.010 dB | −0.047 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
+| conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 33.9 dB | 31.9 dB (ss_hot) | at least 28 dB | demod | merged |
+| conversion gain, 0.9 GHz LO | 34.4 dB | 32.7 dB (ss_hot) | at least 28 dB | demod | merged |
+| I/Q phase error, untrimmed, 2.4 GHz LO | −0.31° | | | demod | merged |
+| I/Q gain imbalance, 2.4 GHz LO | −0.003 dB | −0.071 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
 | the same at 3 sigma of mismatch, held-phase .ac estimate | | 0.171 dB | at most 0.2 dB (stretch) | iq_balance | merged |
-| output common mode | 0.358 V | | | demod | merged |
-| supply power, 2.4 GHz LO | 30.1 mW | | at most 35 mW (tt) | demod | merged |
-| largest signed switch DC current, share of the Gm branch | 0.24 % | 0.34 % (ss_cold) | at most 5 % | switch_dc | merged |
-| the same at 3 sigma of mismatch | | 1.13 % | at most 5 % | switch_dc | merged |
-| LO quadrature phase error at 3 sigma of mismatch | | −4.68° | within ±2° (not met) | lo_phase | merged |
-| fundamental of the differential gate voltage, 2.5 GHz LO | 1.38 V | 1.15 V (ss_hot) | at least 1.1 V | lo_phase | merged |
-| TIA differential loop phase margin | 66.2° | 62.8° (ff_hot) | at least 55° | tia_loop | merged |
-| TIA common-mode loop phase margin | 64.7° | 64.6° (ss_cold) | at least 55° | tia_loop | merged |
-| Gm common-mode loop phase margin | 70.6° | 70.6° (tt) | at least 55° | gm_loop | merged |
+| output common mode | 0.359 V | | | demod | merged |
+| supply power, 2.4 GHz LO | 30.4 mW | | at most 35 mW (tt) | demod | merged |
+| largest signed switch DC current, share of the Gm branch | 0.21 % | 0.30 % (ss_cold) | at most 5 % | switch_dc | merged |
+| the same at 3 sigma of mismatch | | 1.10 % | at most 5 % | switch_dc | merged |
+| LO quadrature phase error at 3 sigma of mismatch | | −4.33° | within ±2° (not met) | lo_phase | merged |
+| fundamental of the differential gate voltage, 2.5 GHz LO | 1.35 V | 1.15 V (ss_hot) | at least 1.1 V | lo_phase | merged |
+| TIA differential loop phase margin | 66.8° | 63.4° (ff_hot) | at least 55° | tia_loop | merged |
+| TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop | merged |
+| Gm common-mode loop phase margin | 69.7° | 69.7° (tt) | at least 55° | gm_loop | merged |
 | Cpar, total capacitance of one Gm output node | 294.1 fF | 300.0 fF (ss_hot) | at most 300 fF | core (core configuration) | Magic |
-| the same on the merged netlist | 224.6 fF | 231.2 fF (ss_hot) | at most 300 fF | core | merged |
-| LO gate net capacitance, I and Q | 91.19 fF (loip, loqp), 91.04 fF (loin, loqn) | | | core (core configuration) | Magic |
+| the same on the merged netlist | 294.0 fF | 299.96 fF (ss_hot) | at most 300 fF | core | merged |
+| LO gate net capacitance, I and Q | 91.24 fF (loip, loqp), 91.09 fF (loin, loqn) | | | core | merged |
 | Gm output CM with the LO stopped, from vcm | 3.2 mV | 7.7 mV (ss_cold) | at most 50 mV | core | merged |
-| power-up settling of the Gm and TIA CMs | 376 ns | 529 ns (ss_hot) | at most 1000 ns | powerup | merged |
+| power-up settling of the Gm and TIA CMs | 378 ns | 530 ns (ss_hot) | at most 1000 ns | powerup | merged |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp | schematic |
 
-At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 30.7 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.25 %, and the phase margins at least 64.8° (DM), 60.8° (CM) and 65.5° (Gm CM). The largest switch gate-source voltage after a restart of 2fLO is 1.634 V at ff, −40 °C and 1.32 V, and 1.682 V at ss, −40 °C and 1.32 V, over the kit's 1.65 V and not met. The drawn core is clean in DRC and LVS and covers 16,444 µm².
+Cpar is met with 0.04 fF to spare at ss_hot, and about 280 fF of it is the device capacitance of the Gm and switch devices, the drawn wiring on each Gm output being about 14 fF. At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 29.8 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.22 %, and the phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.552 V at ss, −40 °C and 1.32 V, and 1.476 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
-The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model. The LO phase over mismatch and the gate stress after a restart are not met. These, and every part not built yet, stand in signoff/pending, which `make test` prints. The clean-clone run took 34.5 minutes on 8 cores and 206 CPU-minutes in all (user time of the whole run), over the 150 CPU-minutes that a 2-core machine allows within CI's time. Its locked configuration alone took 156 CPU-minutes, read from the run folders: powerup 45, demod 41, lo_phase 37 (34 runs), switch_dc 27 (34 runs, the fault included). With up to eight runs in parallel, one run at tt took 5.6 minutes for demod at 2.4 GHz LO and 11.7 minutes for powerup.
+The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model. The LO phase over mismatch is not met after three attempts of a new chain design, and the level converter's duty is over its budget. These, and every part not built yet, stand in signoff/pending, which `make test` prints. The clean-clone run was pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, and took 42.5 minutes and 84 CPU-minutes in all (user time of the whole run). On those two cores one demod run at tt took 1.7 minutes and one powerup run 4.3 minutes, and the locked configuration's benches took 50 run-minutes without switch_dc (lo_phase 17.3 over 34 runs, powerup 17.0, demod 13.2), read from the run folders. The crossings took 8 minutes.
 
 The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
