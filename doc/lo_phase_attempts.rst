@@ -170,3 +170,5 @@ Three attempts of the new design were made and none meets the lo_phase row, so t
 After these attempts the first cut's driver bias changed so that every driver rests high while 2fLO is stopped (the first stage's pmos bias diode 0.7 µm wide against 1 µm), and the merged core gained the outer fringe of its fingers. The first cut then reads sigma 1.21°, mean −0.69°, mean − 3 sigma −4.33° over the same 30 samples, and 1.153 V of gate fundamental at ss_hot and 2.5 GHz LO (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 4`` and ``--corner ss_hot --at flo=2.5e9 --samples 0 -j 1``). The attempts above were run on the earlier bias and were not rerun.
 
 A duty error of the clock into the divider does not turn into I/Q phase error by the rule of 180° times the duty error on this divider. One sigma of threshold on a first-stage pair device of the level converter moved the duty at the clock gates by 0.033 % and the phase by 0.012°, against the 0.06° that the rule gives, while one sigma of a second-stage load moved the duty by 0.01 % and the phase by 0.11°. The clock devices switch on their own single-ended gate voltages, not at the differential crossing that the duty measure uses, so the level converter's duty figure does not bound its share of the phase error.
+
+The level converter's duty at the clock gates reads 49.93 % nominal and 0.089 % of sigma on the first cut, about 0.34 % at 3 sigma with the offset, against its budget of 0.25 %. One attempt took the first-stage pairs from 4/0.13 µm to 8/0.26 µm, four times the area. It read 49.92 % nominal and 0.073 % of sigma, about 0.30 % at 3 sigma, with the LO phase unchanged (sigma 1.23°, −4.40° at mean − 3 sigma), over the 30 samples of ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 6`` on a working copy. It was not kept, and the duty item stays on the pending list.
