@@ -64,7 +64,7 @@ Extracted core too slow
    Magic extracts every finger as a device, 724 devices against the schematic's 32, and demod on that netlist did not finish within 10 minutes. layout/merge_fingers.py merges the fingers of each device back into one instance and keeps every extracted capacitor.
 
 Merged core 70 fF light on each Gm output
-   The first merged netlist read 224.6 fF of Cpar at tt against 294.1 fF on Magic's finger-by-finger netlist. The kit's PSP cards set the outer fringe capacitance to cfrw/ng, so a device with ng fingers carries one finger's fringe, while each extracted finger, with ng = 1, carries its own. One nmos of 200/0.4 µm read 39 fF less drain capacitance as one device of 40 fingers than as 40 fingers, which is 2e-16 F/µm × 200 µm × 39/40, and an 8-finger nmos and a 20-finger pmos read 6.3 and 9.5 fF less, as the same formula gives, at two biases. layout/merge_fingers.py now reads cfrw from the kit and adds the missing fringe as a fixed capacitor from the gate to each side of every merged device. The merged core then reads 294.0 fF at tt and 299.96 fF at ss_hot (``signoff sim signoff/tinsel_iq.toml core``), against 294.1 and 299.99 fF on Magic's netlist, and a pytest case compares one merged device with its fingers in ngspice. Cpar is therefore met with 0.04 fF to spare at ss_hot.
+   The first merged netlist read 224.6 fF of Cpar at tt against 294.1 fF on Magic's finger-by-finger netlist. The kit's PSP cards set the outer fringe capacitance to cfrw/ng, so a device with ng fingers carries one finger's fringe, while each extracted finger, with ng = 1, carries its own. In one-device .ac decks at 2.4 GHz and tt, run in a working folder, one nmos of 200/0.4 µm read 39 fF less drain capacitance as one device of 40 fingers than as 40 fingers, which is 2e-16 F/µm × 200 µm × 39/40. An 8-finger nmos of 36 µm at a second bias and a 20-finger pmos of 100 µm read 6.3 and 9.5 fF less, as the same formula gives, on both the drain and the source. layout/merge_fingers.py now reads cfrw from the kit and adds the missing fringe as a fixed capacitor from the gate to each side of every merged device. The merged core then reads 294.0 fF at tt and 299.96 fF at ss_hot (``signoff sim signoff/tinsel_iq.toml core`` and the clean-clone sign-off run), against 294.1 and 299.99 fF on Magic's netlist in the same sign-off run, and a pytest case compares one merged device with its fingers in ngspice. Cpar is therefore met with 0.04 fF to spare at ss_hot.
 
 TIA
 ---
@@ -142,4 +142,4 @@ Four-stage drivers
    An extra buffer stage added about 0.96 ps of its own mismatch, and the drivers went back to three stages.
 
 Switch gates lifted past 1.65 V after a stop of 2fLO
-   With the first driver stage balanced at rest, its output sat at 0.44 to 0.65 V while 2fLO was stopped and every driver rested low. Each gate recentred at vgate with its driver low, and the first rising edge after the restart lifted it by a whole coupled swing. At ss, −40 °C and 1.32 V, vgate also fell from 1.17 V running to 0.93 V stopped, and the gates reached 2.1 V, 1.67 to 1.68 V above the switch channels. The first stage's pmos bias diode is now 0.7 µm wide where it was 1 µm, so that at rest the pmos is the stronger device and every driver output sits high at each locked and crossing corner (an operating-point run of four drivers). A 0.5 µm diode rested high more firmly but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V.
+   With the first driver stage balanced at rest, its output sat at 0.44 to 0.65 V while 2fLO was stopped and every driver rested low (operating point of four drivers with their shared bias, at the locked and crossing corners, in a working folder). Each gate recentred at vgate with its driver low, and the first rising edge after the restart lifted it by a whole coupled swing. At ss, −40 °C and 1.32 V, vgate also fell from 1.17 V running to 0.93 V stopped, and the gates reached 2.1 V (a copy of the lo_restart deck that signoff wrote for that corner, with the driver nodes saved), 1.67 to 1.68 V above the switch channels (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and the earlier clean-clone sign-off run). The first stage's pmos bias diode is now 0.7 µm wide where it was 1 µm, so that at rest the pmos is the stronger device and every driver output sits high at each locked and crossing corner, and at sf and fs at −40 °C (the same operating-point deck). A 0.5 µm diode rested high more firmly but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V (``signoff sim signoff/tinsel_iq.toml lo_phase --corner ss_hot --at flo=2.5e9 --samples 0``).

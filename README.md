@@ -52,7 +52,7 @@ Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp | schematic |
 
-Cpar is met with 0.04 fF to spare at ss_hot, and about 280 fF of it is the device capacitance of the Gm and switch devices, the drawn wiring on each Gm output being about 14 fF. At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 29.8 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.22 %, and the phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.552 V at ss, −40 °C and 1.32 V, and 1.476 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
+Cpar is met with 0.04 fF to spare at ss_hot. Most of it is the capacitance of the Gm and switch devices, since the extracted wiring capacitors on each Gm output sum to 13.7 to 14.3 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 29.8 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.22 %, and the phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.552 V at ss, −40 °C and 1.32 V, and 1.476 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
 The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model. The LO phase over mismatch is not met after three attempts of a new chain design, and the level converter's duty is over its budget. These, and every part not built yet, stand in signoff/pending, which `make test` prints. The clean-clone run was pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, and took 42.5 minutes and 84 CPU-minutes in all (user time of the whole run). On those two cores one demod run at tt took 1.7 minutes and one powerup run 4.3 minutes, and the locked configuration's benches took 50 run-minutes without switch_dc (lo_phase 17.3 over 34 runs, powerup 17.0, demod 13.2), read from the run folders. The crossings took 8 minutes.
 
