@@ -5,10 +5,10 @@ CONFIG := signoff/tinsel_iq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
 
-.PHONY: deps typ corners mc pytest test lock clean core-gds core-netlist core-pex
+.PHONY: deps typ corners mc noise pytest test lock clean core-gds core-netlist core-pex
 
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 typ: deps core-netlist
@@ -19,6 +19,13 @@ corners: deps core-netlist
 
 mc: deps core-netlist
 	for bench in switch_dc lo_phase; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 || exit 1; done
+
+# the model's noise estimate from .noise block runs, with the op-amp factor of a transistor run
+LO ?= 2.4e9
+IF ?= 5e6
+CORNER ?= tt
+noise: deps core-netlist
+	$(PYTHON) -m tinsel_iq.model --lo $(LO) --if $(IF) --corner $(CORNER) --transistor
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
