@@ -5,7 +5,7 @@ CONFIG := signoff/tinsel_iq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
 
-.PHONY: deps typ corners mc pytest test lock clean core-gds core-netlist core-pex
+.PHONY: deps typ corners mc pytest test lock clean core-gds core-netlist core-pex loop-step rf-pins supply
 
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
@@ -19,6 +19,17 @@ corners: deps core-netlist
 
 mc: deps core-netlist
 	for bench in switch_dc lo_phase; do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 || exit 1; done
+
+# benches with no row, at tt, for the datasheet
+loop-step: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) tia_step --corner tt --at flo=2.4e9 --samples 0 --out build/signoff/tia_step
+	$(SIGNOFF) sim $(CONFIG) tia_loop --corner tt --samples 0 --out build/signoff/tia_loop
+
+rf-pins: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) rf_pins --corner tt --at flo=0.9e9,2.4e9 --samples 0 --out build/signoff/rf_pins
+
+supply: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt --at flo=2.4e9 --samples 0 --out build/signoff/supply
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

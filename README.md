@@ -65,7 +65,7 @@ The doc folder holds the design review with the runs that cover its findings (De
     make core-gds  # draws the core into build/gds/core.gds
     make core-pex  # extracts the core, then Cpar and the gain at tt on the extracted core
 
-`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. Each target installs the Python packages that it needs (numpy, pytest).
+`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. Three benches in signoff/tinsel_iq.toml have no row and are run at tt by their own targets: `make loop-step` steps the current into the I TIA inputs with the LO chain running (tia_step) and runs tia_loop beside it, `make rf-pins` gives the input impedance at the RF pins and the gain from the source EMF at 0.9 and 2.4 GHz LO (rf_pins), and `make supply` gives the supply current of every block at 2.4 GHz LO (supply). Each target installs the Python packages that it needs (numpy, pytest).
 
 ## Sign-off
 
@@ -84,7 +84,7 @@ The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.d
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level tinsel_iq |
 | layout/ | the core's layout script, the finger merger for its extraction, and the script that draws its picture |
 | bench/ | ngspice decks, one a bench |
-| tinsel_iq/ | measurement code: tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling |
+| tinsel_iq/ | measurement code: tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling, step response, input impedance, and the top-level variants that the command benches write |
 | tests/ | pytest cases of the measurement code; tests/cases holds inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, headroom table and design notes |
