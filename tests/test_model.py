@@ -253,8 +253,9 @@ def test_tone_goes_in_series_with_the_i_opamp_input():
            "xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp\n"
            ".ends tinsel_iq\n")
     lines = tone_top_level(top).splitlines()
-    assert lines[1].split()[:3] == ["xopampi", "bbiptone", "bbin"]
-    assert lines[2].split()[:3] == ["vtone", "bbiptone", "bbip"]
+    assert lines[1].split()[:3] == ["xopampi", "bbip_xopampi", "bbin"]
+    assert lines[2].split()[:3] == ["vtone", "bbip_xopampi", "bbip"]
+    assert "{vtone}" in lines[2] and "{ftone}" in lines[2]
     assert lines[3].split()[1] == "bbqp"
 
 

@@ -12,11 +12,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from tinsel_iq.measure import MeasurementError, check_run_log, iq_figures, read_wrdata, tone
+from tinsel_iq.command import run_ngspice
+from tinsel_iq.measure import MeasurementError, iq_figures, read_wrdata, tone
+from tinsel_iq.netlist import NetlistError
+from tinsel_iq.variant import with_series_source
 from tinsel_iq.model import ModelError, estimate, feedback_impedance, loop_margin, model_gain, read_inputs, report
 
 BLOCK_DECKS = ("bench/core.sp", "bench/model_gm_noise.sp", "bench/model_opamp.sp", "bench/model_feedback.sp")
@@ -62,18 +64,11 @@ def printed_figures(text):
 def run_deck(workdir, name, text):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
-        raise RunError(f"ngspice failed on {deck.name}, see {log}")
     try:
-        check_run_log(log)
+        log = run_ngspice(workdir, deck.name)
     except MeasurementError as error:
         raise RunError(str(error)) from None
-    return printed_figures(output)
+    return printed_figures(log.read_text(errors="replace"))
 
 
 def block_runs(workdir, header, netlist, flo):
@@ -86,16 +81,11 @@ def block_runs(workdir, header, netlist, flo):
 
 def tone_top_level(text):
     """The top level with a source in series with the I op-amp's positive input."""
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:2] == ["xopampi", "bbip"]]
-    if len(found) != 1:
-        raise RunError(f"{TOP_LEVEL}: expected one xopampi instance on bbip, found {len(found)}")
-    index = found[0]
-    words = lines[index].split()
-    words[1] = "bbiptone"
-    lines[index] = " ".join(words)
-    lines.insert(index + 1, "vtone bbiptone bbip dc 0 sin(0 {vtone} {ftone})")
-    return "\n".join(lines) + "\n"
+    try:
+        return with_series_source(text, "tinsel_iq", "tinsel_iq", "xopampi", "bbip",
+                                  "vtone {inside} {outside} dc 0 sin(0 {{vtone}} {{ftone}})")
+    except NetlistError as error:
+        raise RunError(f"{TOP_LEVEL}: {error}") from None
 
 
 def transistor_run(workdir, header, netlist, flo):

@@ -75,3 +75,28 @@ def split_supplies(text, name, new_name, supply="vdd"):
         raise NetlistError(f"no instance of {name} touches {supply}")
     # the old supply port stays, so that the instance line of the original still fits
     return write_subcircuit(new_name, ports + added, split), added
+
+
+def with_series_source(text, name, new_name, instance, net, source):
+    """The subcircuit with a source between net and the one pin of instance on it.
+
+    source is the element line without its nodes' names filled in: "{inside}" stands for the
+    instance's side and "{outside}" for net, for example "vtone {inside} {outside} sin(...)".
+    """
+    ports, body = read_subcircuit(text, name)
+    inside = f"{net}_{instance}"
+    if inside in ports or inside in inner_nets(body):
+        raise NetlistError(f"{name} has a net {inside} already")
+    found = [index for index, words in enumerate(body) if words[0] == instance]
+    if len(found) != 1:
+        raise NetlistError(f"{name} has {len(found)} instances named {instance}")
+    words = body[found[0]]
+    nodes, _ = instance_parts(words)
+    if nodes.count(net) != 1:
+        raise NetlistError(f"{instance} has {nodes.count(net)} pins on {net}, expected one")
+    position = nodes.index(net) + 1
+    body[found[0]] = words[:position] + [inside] + words[position + 1:]
+    text = write_subcircuit(new_name, ports, body)
+    lines = text.splitlines()
+    lines.insert(found[0] + 2, source.format(inside=inside, outside=net))
+    return "\n".join(lines) + "\n"
