@@ -35,19 +35,19 @@ First review of the plan
      - blocks flicker
      - The model implements the specification's sum and states its derivation. The op-amp is sized against 0.40.
      - noise and flicker rows; a model test of the factor on a case computed by hand
-     - The model is not built yet (pending). The op-amp gives 3.2 nV/√Hz white and 3.9 nV/√Hz of 1/f noise at 100 kHz by .noise.
+     - Met. The model prints the first-order factor and the fuller factor (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), and the rows take the higher estimate. At 2.4 GHz LO the factors are 0.103 to 0.139 and 0.212 to 0.291 over the corners, against 0.218 to 0.299 from the transistor run with a tone in series with one op-amp input (model_gain), which lies up to 3 % above the fuller form. The noise estimate is at most 1.50 nV/√Hz and the flicker corner at most 40.8 kHz (both ss_hot), with the op-amp at 3.2 nV/√Hz white and 5.1 nV/√Hz at 100 kHz (tt). pytest holds both factors and the noise sum on cases computed by hand (tests/test_model.py). Figures from the release run, merged core.
    * - R4
      - The gain budget left out the Rf·Cf roll-off, the rf_input ratio and the Gm output resistance, which bring typical gain to 30 dB and the ss, bcs, 85 °C crossing to 27.8 dB.
      - blocks gain at the crossing
      - Every loss is budgeted at 10 MHz, Rf ≈ 2.2 kΩ with Cf ≈ 2.4 pF, Gm output resistance at least 1 kΩ, 29 dB at the crossing. The model includes the rf_input ratio and the Gm output conductance.
      - gain row; the ss, bcs, 85 °C crossing run; model_gain row
-     - 34.0 dB at tt and 32.2 dB at ss_hot, the lowest of the locked corners. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The crossing and model_gain are not run yet.
+     - 33.9 dB at tt and 31.9 dB at ss_hot at 2.4 GHz LO, and at least 29.8 dB at the ss, bcs, 85 °C crossing, on the merged core. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The model, with the rf_input ratio, rout, Cpar, Ron and the TIA loop gain, lies 0.09 to 0.73 dB above the transistors (model_gain row, release run).
    * - R5
      - With all four switches held on, the TIA loop's feedback factor stays below 0.05 and the margin reads about 90° whatever the op-amp does.
      - leaves stability unshown
      - tia_loop runs with the LO stopped at the replica bias and with one LO phase held on, and the lower margin counts.
      - pm_dm and pm_cm rows (tia_loop)
-     - At least 63.3° (DM, ff_hot) and 64.9° (CM, tt) over the four corners. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way.
+     - At least 63.3° (DM, ff_hot) and 64.9° (CM, tt) over the four corners. In this design the LO-stopped state is not the one of highest feedback factor, because the weakly conducting switches join the two TIA inputs through about 180 Ω a side. The held state sets the DM margin and the stopped state the CM margin. Both states are run, so the rows hold either way. The held state uses behavioural sources for the I LO drivers, so it is kept as a bound (C5).
    * - R6
      - 46 whole-circuit transients of 10 minutes each need 58 minutes on 8 cores.
      - slows CI
@@ -99,7 +99,7 @@ These cases were found later by reading the plan and the specification, without 
      - passes the noise and flicker rows falsely
      - Cpar is the total capacitance of one Gm output node, with the Gm and switch devices at their bias and the wires, and without the baseband side. It is measured by .ac, and the same figure serves the Cpar row and the model.
      - core bench (cpar_ff); the Cpar row and the model's input, with the drawn core
-     - The schematic core measures 284 fF at tt by .ac with the quad attached. The drawn core and the model are not built yet, and the rule stands in their pending rows.
+     - The merged core reads 294.0 fF at tt and 299.96 fF at ss_hot, and the same .ac run in model_noise gives the model its Cpar at each corner (release run).
 
 Review of the first circuit and the revised plan
 ------------------------------------------------
@@ -176,3 +176,15 @@ The first circuit was read against its own runs, and the revised plan against th
      - The port was removed. The note now says how the divider starts in the runs. A short .ac bench (iq_balance) gives the imbalance over 30 samples.
      - iq_imbalance_mismatch stretch row
      - On the schematic core (``signoff sim signoff/tinsel_iq.toml iq_balance --corner tt --samples 30``) −0.201 / +0.214 dB at mean ∓ 3 sigma, and on the merged extracted core in the clean-clone sign-off run −0.164 / +0.171 dB. The stretch row gates nothing.
+   * - C5
+     - The one-phase-held state of tia_loop, gm_loop and the core bench stands behavioural sources in for the LO drivers, which no row may use in or between the IP's blocks, and no bench checked the TIA loop with the real LO chain running.
+     - leaves the running loop unshown
+     - The held state stays as a bound, and the bench and the datasheet say so. tia_step runs the whole circuit as transistors with 2fLO running at 2.4 GHz and steps 5 µA a side into the I TIA inputs.
+     - tia_step bench (``make loop-step``); the model's loop gain
+     - At tt the differential step of 21.5 mV shows no overshoot (0.0006 %) and settles to 2 % in 30.5 ns, which a second-order loop gives with at least 76.3° of margin. The model's loop gain with the LO running crosses unity at 89 MHz with 92° of margin, between the stopped state (115° at 73 MHz) and the held state (66.8° at 137 MHz) of tia_loop. The step is a weak check, because the Rf·Cf pole at 30 MHz smooths it (``signoff sim`` of tia_step, tia_loop and model_noise at tt, merged core).
+   * - C6
+     - Found by a run, not by reading. The transistor run's op-amp factor lies above the fuller form at three of the four corners at 2.4 GHz LO (0.2988 against 0.2906 at ss_hot) and by 13 % at 0.9 GHz (0.143 against 0.127 at tt), so the higher of the two forms is not an upper bound of the op-amp term.
+     - reads the noise a little low
+     - None in the rows, which take the higher of the two forms. ``make noise`` prints the estimate with the transistor factor beside them, and the datasheet gives all three factors at each corner.
+     - model_noise and model_gain benches; ``make noise LO=0.9e9``
+     - With the transistor factor the estimate rises from 1.076 to 1.088 nV/√Hz at 0.9 GHz and tt (``make noise LO=0.9e9``), and by under 1 % at ss_hot and 2.4 GHz, against the 6 nV/√Hz row.

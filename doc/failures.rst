@@ -143,3 +143,12 @@ Four-stage drivers
 
 Switch gates lifted past 1.65 V after a stop of 2fLO
    With the first driver stage balanced at rest, its output sat at 0.44 to 0.65 V while 2fLO was stopped and every driver rested low (operating point of four drivers with their shared bias, at the locked and crossing corners, in a working folder). Each gate recentred at vgate with its driver low, and the first rising edge after the restart lifted it by a whole coupled swing. At ss, −40 °C and 1.32 V, vgate also fell from 1.17 V running to 0.93 V stopped, and the gates reached 2.1 V (a copy of the lo_restart deck that signoff wrote for that corner, with the driver nodes saved), 1.67 to 1.68 V above the switch channels (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and the earlier clean-clone sign-off run). The first stage's pmos bias diode is now 0.7 µm wide where it was 1 µm, so that at rest the pmos is the stronger device and every driver output sits high at each locked and crossing corner, and at sf and fs at −40 °C (the same operating-point deck). A 0.5 µm diode rested high more firmly but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V (``signoff sim signoff/tinsel_iq.toml lo_phase --corner ss_hot --at flo=2.5e9 --samples 0``).
+
+Model
+-----
+
+Transient fallback in the open-loop op-amp run
+   The model's op-amp block run first measured the input admittance with the op-amp in open loop, and at ss_hot its operating point converged only by ngspice's transient fallback, which fails the bench (``signoff sim signoff/tinsel_iq.toml model_noise --at flo=2.4e9``). The open-loop copy now holds its operating point by unity feedback through 1 GH, an open circuit above 1 kHz, and is driven through 1 F.
+
+TIA loop gain without the op-amp input
+   The model's first loop gain A·Zs/(Zs + Zf) left out the op-amp's input admittance and read 36° of margin at ss_cold, against at least 63° from tia_loop. The PMOS input pair of 1000 µm² puts about 7 pF on each TIA input above 10 MHz, beside the 190 Ω that the switches and the Gm present. The model now takes the op-amp's input admittance from the same block run, and its margin reads 89° to 106° over the corners with the LO running, between the two states of tia_loop.

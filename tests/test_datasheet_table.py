@@ -93,3 +93,12 @@ def test_missing_run_folder_fails(tmp_path):
         read_values(tmp_path / "nothing" / "values.csv")
     with pytest.raises(TableError):
         document("a run", tmp_path / "build", tmp_path)
+
+
+def test_printed_figures_of_a_command_log(tmp_path):
+    from tinsel_iq.datasheet_table import printed
+    log = tmp_path / "command.log"
+    log.write_text("model estimate at tt\n  input noise estimate: 1.1 nV/rtHz\nvn_5m_nv = 1.11895\nfc_khz = 34.87\n")
+    assert printed(log) == {"vn_5m_nv": 1.11895, "fc_khz": 34.87}
+    with pytest.raises(TableError):
+        printed(tmp_path / "missing.log")

@@ -1,0 +1,242 @@
+tinsel-iq datasheet
+===================
+
+tinsel-iq is an inductorless I/Q passive-mixer demodulator for multiband direct-conversion receivers, for LO frequencies from 0.7 to 2.5 GHz, in IHP SG13G2 on sg13_lv devices at 1.2 V. The RF input drives two complementary transconductors (Gm), one for I and one for Q, through MIM coupling capacitors with rppd gate bias. Each Gm drives its own double-balanced NMOS switching quad DC-coupled, over the shortest wire that the layout allows, because the capacitance Cpar at that node multiplies the op-amp noise at the LO frequency. Two-stage Miller op-amps with Rf‖Cf feedback (2.2 kΩ ‖ 2.4 pF) turn the switched currents into the baseband outputs. A CML divide-by-two makes the quadrature LO from a 2fLO clock, and scaled inverters drive the switch gates, AC-coupled onto a replica bias. Two matched common-mode loops, one in the Gm and one in the TIA, hold the DC current in the switches near zero.
+
+.. code-block:: text
+
+    rfp,rfn ─ rf_input ─┬─ Gm(I) ─ quad(I) ─ TIA(I) ─ outip,outin
+    (MIM, rppd bias)    └─ Gm(Q) ─ quad(Q) ─ TIA(Q) ─ outqp,outqn
+                            │ core: two Gm and two quads, drawn as one cell
+    lo2p,lo2n ─ level_converter ─ divider (CML ÷2) ─ 4 × lo_driver ─ switch gates
+    ibias ─ bias (mirrors, vcm) ─ every block;  replica ─ switch gate bias
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V, 1.08 to 1.32 V
+   * - rfp, rfn
+     - input
+     - RF, AC-coupled inside, DC level set inside; gain and noise are referred to these pins
+   * - lo2p, lo2n
+     - input
+     - 2fLO, 1.4 to 5.0 GHz, rail-to-rail differential square wave
+   * - ibias
+     - input
+     - 50 µA reference current into the IP, from the host
+   * - outip, outin, outqp, outqn
+     - output
+     - baseband I and Q, common mode at vcm (0.3·vdd)
+
+With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted channel at +IF.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - −40 to 85 °C
+   * - LO frequency
+     - 0.7 to 2.5 GHz (2fLO 1.4 to 5.0 GHz)
+   * - 2fLO source
+     - differential, 50 Ω a side, 25 ps edges
+   * - RF source in every figure below
+     - 200 Ω differential
+   * - output load, each output
+     - 2 pF ‖ 10 kΩ to vss
+   * - ibias
+     - 50 µA
+
+The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The crossings of the ranges are ss_hot_bcs (ss, 1.08 V, 85 °C, bcs passives), ff_cold (ff, 1.32 V, −40 °C), ss_cold_hv (ss, 1.32 V, −40 °C) and ff_hot_lv (ff, 1.08 V, 85 °C, bcs passives). Mismatch rows take 30 fixed-seed samples at tt.
+
+Netlists
+--------
+
+Every transistor figure simulates the drawn core, extracted by Magic with the fingers of each device merged back into one instance and their fringe kept (``make core-netlist``), called the merged core below. The other blocks are schematics with the kit's estimated wire loads between them. The Cpar row of the core configuration is held on Magic's own finger-by-finger extraction. Noise figures are estimates of the Python model (``tinsel_iq/model.py``) from .noise block runs on the same netlists, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Specification rows
+------------------
+
+The table holds every row of the three sign-off configurations at every corner at which it is held.
+
+.. include:: datasheet_rows.rst
+
+Conversion gain
+---------------
+
+The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.09 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row).
+
+.. image:: gain_vs_lo.png
+   :alt: conversion gain against LO frequency at tt
+
+.. image:: gain_vs_if.png
+   :alt: conversion gain against IF at 2.4 GHz LO and tt
+
+The input of the IP is not matched. Its impedance at the pins, with the LO running, is what a source sees, and the ratio of the pin voltage to the EMF of the 200 Ω bench source follows from it. The figures below come from ``make rf-pins`` (``signoff sim signoff/tinsel_iq.toml rf_pins --corner tt --at flo=0.9e9,2.4e9``, merged core). The impedance with 2fLO stopped is given beside it, since a host may measure the input with the LO off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt
+     - 0.9 GHz LO
+     - 2.4 GHz LO
+   * - input impedance, differential, LO running
+     - 11.0 − j101.2 Ω (944 Ω ‖ 1.71 pF)
+     - 4.2 − j38.6 Ω (363 Ω ‖ 1.69 pF)
+   * - input impedance, 2fLO stopped
+     - 14.1 − j82.8 Ω (501 Ω ‖ 2.05 pF)
+     - 8.6 − j33.3 Ω (138 Ω ‖ 1.86 pF)
+   * - pin voltage over the source EMF, 200 Ω source, LO running
+     - −7.23 dB
+     - −14.57 dB
+   * - gain from the pins
+     - 34.45 dB
+     - 33.94 dB
+   * - gain from the source EMF
+     - 27.22 dB
+     - 19.37 dB
+
+A host that drives the pins from a low-impedance stage, such as an LNA's output, gets the gain from the pins.
+
+Input noise
+-----------
+
+The input noise is an estimate of the Python model, labelled so wherever it is printed. It is referred to the RF pins, differential, in the double-sideband convention of the first reference (A 1.5-V 0.7–2.5-GHz CMOS Quadrature Demodulator for Multiband Direct-Conversion Receivers, Section IV-B): the output noise at IF, which holds the noise of both sidebands around every LO harmonic, over √2 times the conversion gain of a single tone. The source's own noise is left out, and its 200 Ω are a noiseless conductance in the block run. The sum has three terms.
+
+* Gm, with rf_input and its bias network: a .noise run of rf_input, the core and the Gm CMFB with one LO phase held on, its gates on behavioural sources as in the core bench, gives the noise current into the TIA inputs. The model folds it from both sidebands of each odd LO harmonic with the weight 1/k² of square-wave switching, up to the sum π²/8, and refers it to the pins through the same run's transfer at fLO. The held switches' thermal noise is part of this term.
+* Op-amp: the op-amp's input noise spectrum by .noise at unity feedback, times a factor, over √2 and the rf_input ratio.
+* Rf: the noise current of both feedback resistors by .noise, over (2/π)·gm and the rf_input ratio.
+
+The op-amp factor is given twice. The first-order factor of the specification is 2π·fLO·Cpar/gm + 1/(gm·Rf). The fuller factor (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)) adds the 2/π of the conversion gain, against which the op-amp's noise gain is referred, and the Gm output resistance. Both take gm, rout and Cpar from the core bench on the merged core (Cpar is the total capacitance of one Gm output node by .ac) and Rf from the feedback block at the same corner. The noise and flicker rows take the higher of the two estimates, which is the fuller one at every corner. The factor that the circuit has is measured in the model_gain bench: a 1 mV tone at 5 MHz in series with the I op-amp's positive input, with the LO running, gives the output tone, which is divided by the conversion gain at 5 MHz (the 10 MHz gain of the same run scaled by Rf‖Cf) and multiplied by the rf_input ratio.
+
+.. include:: datasheet_noise.rst
+
+.. image:: noise_vs_if.png
+   :alt: input noise estimate against IF at 2.4 GHz LO and tt, with the flicker corner
+
+The flicker corner is the IF at which the 1/f part of the estimate equals its white part. The white part is the estimate at 5 MHz less the 1/f tail that reaches 5 MHz, so that a density of the form w + a/f gives its corner a/w. No 1/f noise of the switches is counted, since they carry no DC current to first order (switch_dc row), and none of the Gm, whose low-frequency noise the switches move to the LO.
+
+TIA loops
+---------
+
+The TIA's differential and common-mode loops are broken at the op-amp outputs by double injection (tia_loop bench), in two states, and the rows take the lower margin of the two. With 2fLO stopped, the gates sit at the replica bias through their drivers. With one LO phase held on, behavioural sources stand in for the I LO drivers at vgate ± vdd/2, because a loop-gain run needs a static operating point. No such source is in or between the IP's blocks in use, so the held state is a bound on the running loop, not the loop itself. The running loop is checked by the tia_step bench (``make loop-step``): the whole circuit as transistors with 2fLO running at 2.4 GHz LO, and a 5 µA step a side into the I TIA inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, 2.4 GHz LO
+     - Differential
+     - Common mode
+   * - tia_loop, 2fLO stopped
+     - 115.0° at 73.0 MHz
+     - 64.9° at 27.9 MHz
+   * - tia_loop, one phase held (behavioural LO sources)
+     - 66.8° at 136.8 MHz
+     - 65.1° at 28.0 MHz
+   * - model loop gain A·Zs/(Zs + Zf), LO running
+     - 92.1° at 89.0 MHz
+     -
+   * - tia_step, LO running
+     - 21.5 mV step (2.151 kΩ), no overshoot (0.0006 %), 2 % settling in 30.5 ns
+     - output CM peak 0.68 mV
+
+A second-order loop without overshoot has at least 76.3° of margin, which agrees with the model's 92° and lies between the two bounding states. The step is a weak check of the margin, because the Rf·Cf pole at 30 MHz lies below the loop's crossover and smooths the output. After a common-mode step the TIA input CM takes 65 ns to come back within 10 % of its 3.95 mV peak. The tia_loop and tia_step figures come from ``signoff sim signoff/tinsel_iq.toml tia_loop --corner tt`` and ``tia_step --corner tt --at flo=2.4e9``, the model's from ``model_noise --corner tt --at flo=2.4e9``, all on the merged core.
+
+.. image:: tia_loop.png
+   :alt: TIA loop gain and phase in both states at tt
+
+LO chain and switch gates
+-------------------------
+
+The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Three attempts of a new chain design are recorded in the design note LO quadrature phase over mismatch, with the per-stage budget that shows where the error comes from, and the first cut of the chain stands.
+
+.. image:: lo_phase_samples.png
+   :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
+
+The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.
+
+Supply current
+--------------
+
+Supply current of each block at tt and 2.4 GHz LO, averaged over the last 100 ns of a whole-circuit transient with each block's vdd on a source of its own (``make supply``, merged core). Each figure is the current at that block's vdd pins, so a mirrored bias current counts in the block whose device sits on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - core (two Gm and two quads)
+     - 8.526 mA
+   * - op-amps, I and Q
+     - 3.623 mA each
+   * - level converter
+     - 2.596 mA
+   * - divider
+     - 1.725 mA
+   * - LO drivers, four
+     - 0.939 mA each
+   * - bias
+     - 0.688 mA
+   * - replica
+     - 0.202 mA
+   * - Gm CMFB, I and Q
+     - 0.190 mA each
+   * - rf_input
+     - 0.183 mA
+   * - host reference at ibias
+     - 0.050 mA
+   * - total
+     - 25.349 mA, 30.42 mW
+
+Area
+----
+
+The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, layout/core.py). The rest is not drawn. ``python3 -m tinsel_iq.area`` estimates each block from its devices, with MOS and rppd areas scaled by the ratio of the drawn core's area to the same estimate of the core's own devices (2.49) and MIM capacitors counted at their own area with spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Estimate
+   * - rf_input (about 170 pF of coupling capacitors)
+     - 122,000 µm²
+   * - op-amps, two
+     - 44,300 µm²
+   * - core, drawn
+     - 16,444 µm²
+   * - LO drivers, four
+     - 7,700 µm²
+   * - feedback, two
+     - 7,600 µm²
+   * - bias
+     - 6,800 µm²
+   * - Gm CMFB, two
+     - 5,300 µm²
+   * - replica
+     - 5,000 µm²
+   * - level converter and divider
+     - 2,400 µm²
+   * - total
+     - about 0.22 mm²
+
+.. image:: core_layout.png
+   :alt: the drawn core
+
+Open items
+----------
+
+The LO quadrature phase error row is not met (−4.33° at mean − 3 sigma, against ±2°), after three recorded attempts, and the level converter's duty error exceeds its share of the LO phase budget. Both stand in ``signoff/pending`` with their figures.
