@@ -4,11 +4,22 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tinsel_iq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := demod switch_dc lo_phase tia_loop gm_loop powerup
+JOBS ?= 3
+RUNS := build/signoff
+FLOS := 0.7e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9
+
+# datasheet runs, each kept in its own folder with the command that made it
+SHEET_FLO = $(SIGNOFF) sim $(CONFIG) demod --corner tt --at flo=$(FLOS) --samples 0 -j $(JOBS) --out $(RUNS)/sheet_flo
+SHEET_IF = $(SIGNOFF) sim $(CONFIG) if_sweep --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/sheet_if
+SHEET_LOOP = $(SIGNOFF) sim $(CONFIG) tia_loop --corner tt --samples 0 -j 1 --out $(RUNS)/sheet_tia_loop
+SHEET_LO_PHASE = $(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 30 -j $(JOBS) --out $(RUNS)/sheet_lo_phase
+SHEET_NOISE = $(PYTHON) -m tinsel_iq.model --lo 2.4e9 --if 5e6 --spectrum $(RUNS)/sheet_noise/spectrum.csv
 
 .PHONY: deps typ corners mc pytest test lock clean core-gds core-netlist core-pex
+.PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
 
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 typ: deps core-netlist
@@ -46,3 +57,36 @@ core-netlist: core-gds
 core-pex: core-netlist
 	$(SIGNOFF) sim signoff/core.toml core --corner tt -j 1
 	$(SIGNOFF) sim signoff/tinsel_iq.toml demod --corner tt --at flo=2.4e9 -j 1
+
+# datasheet curves into doc/curves, from the runs below
+plots: sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
+	$(PYTHON) -m tinsel_iq.plots
+
+# the same from the runs already in build/signoff
+draw: deps
+	$(PYTHON) -m tinsel_iq.plots
+
+sheet-flo: deps core-netlist
+	$(SHEET_FLO)
+	echo '$(SHEET_FLO)' > $(RUNS)/sheet_flo/command
+
+# one 1.05 us transient, about 15 minutes on one core
+sheet-if: deps core-netlist
+	$(SHEET_IF)
+	echo '$(SHEET_IF)' > $(RUNS)/sheet_if/command
+
+sheet-loop: deps core-netlist
+	$(SHEET_LOOP)
+	echo '$(SHEET_LOOP)' > $(RUNS)/sheet_tia_loop/command
+
+# The lo_phase row is not met (signoff/pending), so signoff exits 1 here. Its status is
+# not taken as a failure: the plot fails instead if a sample run or the row's figures are missing.
+sheet-lo-phase: deps core-netlist
+	$(SHEET_LO_PHASE) || echo "lo_phase: the row is not met, see signoff/pending"
+	echo '$(SHEET_LO_PHASE)' > $(RUNS)/sheet_lo_phase/command
+
+sheet-noise: deps core-netlist
+	rm -rf $(RUNS)/sheet_noise
+	mkdir -p $(RUNS)/sheet_noise
+	$(SHEET_NOISE)
+	echo '$(SHEET_NOISE)' > $(RUNS)/sheet_noise/command

@@ -123,6 +123,7 @@ let tcmstopped = (ac3.tvstopped*tistopped - 1)/(ac3.tvstopped + tistopped + 2)
 let tcmheld = (ac3.tvheld*tiheld - 1)/(ac3.tvheld + tiheld + 2)
 let tdmstopped = ac2.tdmstopped
 let tdmheld = ac2.tdmheld
+wrdata tia_loop.txt tdmstopped tdmheld tcmstopped tcmheld
 
 * margins at every unity crossing, the lower of the two states for each loop
 foreach loop dm cm

@@ -65,7 +65,7 @@ The doc folder holds the design review with the runs that cover its findings (De
     make core-gds  # draws the core into build/gds/core.gds
     make core-pex  # extracts the core, then Cpar and the gain at tt on the extracted core
 
-`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. Each target installs the Python packages that it needs (numpy, pytest).
+`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. `make plots` makes the datasheet runs at tt (each in its own folder under build/signoff, with the command that made it) and draws their curves into doc/curves, and `make draw` redraws them from the runs already there. `make sheet-flo`, `sheet-if`, `sheet-loop`, `sheet-lo-phase` and `sheet-noise` make one run each. Each target installs the Python packages that it needs (numpy, pytest, matplotlib).
 
 ## Sign-off
 
