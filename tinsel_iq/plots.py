@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tinsel_iq import if_sweep_post
+from tinsel_iq import demod_post, if_sweep_post
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?=\s|$)")
@@ -275,28 +275,33 @@ def draw_gain_if(runs, doc):
     if len(match) != 1 or single_corner != corner:
         raise PlotError(f"{single_folder}: no demod run at {flo:g} Hz and {corner} to set beside the IF sweep")
 
+    start, stop = if_sweep_post.WINDOW_S
+    window_us = (stop - start) * 1e6
     fig, axes = figure()
     axis = axes[0, 0]
     axis.semilogx(points[:, 0] / 1e6, points[:, 1], "s--", markersize=3, linewidth=0.8, label="I")
     axis.semilogx(points[:, 0] / 1e6, points[:, 2], "^--", markersize=3, linewidth=0.8, label="Q")
     axis.semilogx(points[:, 0] / 1e6, points[:, 3], "ko-", markersize=4, linewidth=1.4,
                   label="lower of I and Q, eight 1 mV tones at once")
-    axis.semilogx([10], [match[0, 3]], "rx", markersize=8, label="demod bench, one 2 mV tone")
+    axis.semilogx([demod_post.IF_HZ / 1e6], [match[0, 3]], "rx", markersize=8, label="demod bench, one 2 mV tone")
     axis.set_xticks(points[:, 0] / 1e6, [f"{value / 1e6:g}" for value in points[:, 0]])
     axis.set_xlabel("IF (MHz)")
     axis.set_ylabel("conversion gain (dB)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
     finish(fig, doc / "gain_if.png", f"Conversion gain against IF, {flo / 1e9:g} GHz LO",
-           f"{command} ({corner}): one 1.05 us transient with an RF tone at flo + each IF, each read over the "
-           f"last 1 us. Single tone: {single_command}")
+           f"{command} ({corner}): one {start * 1e6 + window_us:g} µs transient with an RF tone at flo + each IF, "
+           f"each read over the last {window_us:g} µs. Single tone: {single_command}")
     record(doc / "gain_if.csv", command, corner, ("if_hz", "gain_i_db", "gain_q_db", "gain_db"), points)
 
 
 def draw_tia_loop(runs, doc):
     folder = runs / "sheet_tia_loop"
     command = read_command(folder)
-    run, = bench_runs(folder, "tia_loop")
+    runs = bench_runs(folder, "tia_loop")
+    if len(runs) != 1:
+        raise PlotError(f"{folder}: {len(runs)} tia_loop runs, expected one")
+    run = runs[0]
     corner, _ = read_conditions(run)
     frequency, loops = read_loop(run / "tia_loop.txt")
     margins = read_figures(run, [f"{kind}_{loop}_{state}_{unit}" for loop in ("dm", "cm") for state in ("stopped", "held")
