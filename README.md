@@ -65,7 +65,7 @@ The doc folder holds the design review with the runs that cover its findings (De
     make core-gds  # draws the core into build/gds/core.gds
     make core-pex  # extracts the core, then Cpar and the gain at tt on the extracted core
 
-`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. Three benches in signoff/tinsel_iq.toml have no row and are run at tt by their own targets: `make loop-step` steps the current into the I TIA inputs with the LO chain running (tia_step) and runs tia_loop beside it, `make rf-pins` gives the input impedance at the RF pins and the gain from the source EMF at 0.9 and 2.4 GHz LO (rf_pins), and `make supply` gives the supply current of every block at 2.4 GHz LO (supply). Each target installs the Python packages that it needs (numpy, pytest).
+`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. `make noise LO=2.4e9` runs the model's .noise block runs (the Gm with rf_input, the op-amp and Rf) and prints the input noise estimate at 5 MHz, the flicker corner and each term, with both op-amp factors and the factor of a transistor run (`python -m tinsel_iq.model --lo 2.4e9 --if 5e6` gives the estimate alone). Three benches in signoff/tinsel_iq.toml have no row and are run at tt by their own targets: `make loop-step` steps the current into the I TIA inputs with the LO chain running (tia_step) and runs tia_loop beside it, `make rf-pins` gives the input impedance at the RF pins and the gain from the source EMF at 0.9 and 2.4 GHz LO (rf_pins), and `make supply` gives the supply current of every block at 2.4 GHz LO (supply). `make plots` makes the datasheet runs at tt (each in its own folder under build/signoff, with the command that made it) and draws their curves into doc/curves, and `make draw` redraws them from the runs already there. Each target installs the Python packages that it needs (numpy, scipy, pytest, matplotlib).
 
 ## Sign-off
 
