@@ -80,10 +80,10 @@ Conversion gain
 
 The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.09 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row).
 
-.. image:: gain_vs_lo.png
+.. image:: curves/gain_lo.png
    :alt: conversion gain against LO frequency at tt
 
-.. image:: gain_vs_if.png
+.. image:: curves/gain_if.png
    :alt: conversion gain against IF at 2.4 GHz LO and tt
 
 The input of the IP is not matched. Its impedance at the pins, with the LO running, is what a source sees, and the ratio of the pin voltage to the EMF of the 200 Ω bench source follows from it. The figures below come from ``make rf-pins`` (``signoff sim signoff/tinsel_iq.toml rf_pins --corner tt --at flo=0.9e9,2.4e9``, merged core). The impedance with 2fLO stopped is given beside it, since a host may measure the input with the LO off.
@@ -125,7 +125,7 @@ The op-amp factor is given twice. The first-order factor of the specification is
 
 .. include:: datasheet_noise.rst
 
-.. image:: noise_vs_if.png
+.. image:: curves/input_noise.png
    :alt: input noise estimate against IF at 2.4 GHz LO and tt, with the flicker corner
 
 The flicker corner is the IF at which the 1/f part of the estimate equals its white part. The white part is the estimate at 5 MHz less the 1/f tail that reaches 5 MHz, so that a density of the form w + a/f gives its corner a/w. No 1/f noise of the switches is counted, since they carry no DC current to first order (switch_dc row), and none of the Gm, whose low-frequency noise the switches move to the LO.
@@ -156,7 +156,7 @@ The TIA's differential and common-mode loops are broken at the op-amp outputs by
 
 A second-order loop without overshoot has at least 76.3° of margin, which agrees with the model's 92° and lies between the two bounding states. The step is a weak check of the margin, because the Rf·Cf pole at 30 MHz lies below the loop's crossover and smooths the output. After a common-mode step the TIA input CM takes 65 ns to come back within 10 % of its 3.95 mV peak. The tia_loop and tia_step figures come from ``signoff sim signoff/tinsel_iq.toml tia_loop --corner tt`` and ``tia_step --corner tt --at flo=2.4e9``, the model's from ``model_noise --corner tt --at flo=2.4e9``, all on the merged core.
 
-.. image:: tia_loop.png
+.. image:: curves/tia_loop.png
    :alt: TIA loop gain and phase in both states at tt
 
 LO chain and switch gates
@@ -164,7 +164,7 @@ LO chain and switch gates
 
 The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Three attempts of a new chain design are recorded in the design note LO quadrature phase over mismatch, with the per-stage budget that shows where the error comes from, and the first cut of the chain stands.
 
-.. image:: lo_phase_samples.png
+.. image:: curves/lo_phase_mismatch.png
    :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
 
 The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.

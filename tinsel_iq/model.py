@@ -347,9 +347,10 @@ def report(inputs, result, corner_name=None, transistor_factor=None):
     return "\n".join(lines)
 
 
-def write_spectrum(path, result):
+def write_spectrum(path, result, corner):
     with open(path, "w", newline="") as handle:
         handle.write(f"# model estimate, {result.chosen} factor\n")
+        handle.write(f"# corner = {corner}\n")
         handle.write(f"# fc_hz = {result.corner_hz:.6g}\n")
         writer = csv.writer(handle)
         writer.writerow(["if_hz", "total_nv", "gm_nv", "opamp_nv", "rf_nv"])
@@ -410,7 +411,7 @@ def main(argv=None):
                 raise ModelError(f"{gain_folder}: the transistor run gave no op-amp factor")
         print(report(inputs, result, args.corner, transistor))
         if args.spectrum:
-            write_spectrum(args.spectrum, result)
+            write_spectrum(args.spectrum, result, args.corner)
     except (ModelError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2

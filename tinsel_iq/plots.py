@@ -244,7 +244,7 @@ def finish(fig, png, title, footnote):
 
 def record(path, command, corner, header, rows):
     with Path(path).open("w", newline="") as stream:
-        stream.write(f"# run: {command}\n# corner: {corner}\n")
+        stream.write(f"# written by python3 -m tinsel_iq.plots\n# run: {command}\n# corner: {corner}\n")
         table = csv.writer(stream, lineterminator="\n")
         table.writerow(header)
         table.writerows([f"{value:.6g}" for value in row] for row in rows)
