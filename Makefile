@@ -15,7 +15,7 @@ SHEET_LOOP = $(SIGNOFF) sim $(CONFIG) tia_loop --corner tt --samples 0 -j 1 --ou
 SHEET_LO_PHASE = $(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 30 -j $(JOBS) --out $(RUNS)/sheet_lo_phase
 SHEET_NOISE = $(PYTHON) -m tinsel_iq.model --lo 2.4e9 --if 5e6 --spectrum $(RUNS)/sheet_noise/spectrum.csv
 
-.PHONY: deps typ corners mc noise pytest test lock clean core-gds core-netlist core-pex loop-step rf-pins supply
+.PHONY: deps typ corners mc noise pytest test release lock clean core-gds core-netlist core-pex loop-step rf-pins supply
 .PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
 
 deps:
@@ -56,6 +56,11 @@ test: pytest core-netlist
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending, the figures not met yet:"
 	@cat signoff/pending
+
+# the release bars on every configuration; a configuration that fails does not stop the others
+release: pytest core-netlist
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config --release || status=1; done; \
+		echo "signoff/pending, the figures not met yet:"; cat signoff/pending; exit $$status
 
 lock:
 	$(SIGNOFF) lock
