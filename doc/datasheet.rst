@@ -78,7 +78,7 @@ The table holds every row of the three sign-off configurations at every corner a
 Conversion gain
 ---------------
 
-The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.09 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row).
+The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.20 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row).
 
 .. image:: curves/gain_lo.png
    :alt: conversion gain against LO frequency at tt
@@ -124,6 +124,8 @@ The input noise is an estimate of the Python model, labelled so wherever it is p
 The op-amp factor is given twice. The first-order factor of the specification is 2π·fLO·Cpar/gm + 1/(gm·Rf). The fuller factor (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)) adds the 2/π of the conversion gain, against which the op-amp's noise gain is referred, and the Gm output resistance. Both take gm, rout and Cpar from the core bench on the merged core (Cpar is the total capacitance of one Gm output node by .ac) and Rf from the feedback block at the same corner. The noise and flicker rows take the higher of the two estimates, which is the fuller one at every corner. The factor that the circuit has is measured in the model_gain bench: a 1 mV tone at 5 MHz in series with the I op-amp's positive input, with the LO running, gives the output tone, which is divided by the conversion gain at 5 MHz (the 10 MHz gain of the same run scaled by Rf‖Cf) and multiplied by the rf_input ratio.
 
 .. include:: datasheet_noise.rst
+
+At 0.9 GHz LO and tt (``make noise LO=0.9e9``, merged core) the first-order factor is 0.049, the fuller factor 0.127 and the transistor run's 0.143, because the rout term leads there. The estimate is 1.076 nV/√Hz with the fuller factor and 1.088 nV/√Hz with the transistor run's, and the flicker corner is 11.8 kHz. At 2.4 GHz the transistor run's factor lies up to 3 % above the fuller form, which raises the estimate by under 1 %. The rows take the higher of the two forms, as the model states them.
 
 .. image:: curves/input_noise.png
    :alt: input noise estimate against IF at 2.4 GHz LO and tt, with the flicker corner

@@ -41,7 +41,7 @@ First review of the plan
      - blocks gain at the crossing
      - Every loss is budgeted at 10 MHz, Rf ≈ 2.2 kΩ with Cf ≈ 2.4 pF, Gm output resistance at least 1 kΩ, 29 dB at the crossing. The model includes the rf_input ratio and the Gm output conductance.
      - gain row; the ss, bcs, 85 °C crossing run; model_gain row
-     - 33.9 dB at tt and 31.9 dB at ss_hot at 2.4 GHz LO, and at least 29.8 dB at the ss, bcs, 85 °C crossing, on the merged core. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The model, with the rf_input ratio, rout, Cpar, Ron and the TIA loop gain, lies 0.09 to 0.73 dB above the transistors (model_gain row, release run).
+     - 33.9 dB at tt and 31.9 dB at ss_hot at 2.4 GHz LO, and at least 29.8 dB at the ss, bcs, 85 °C crossing, on the merged core. The Gm output resistance is 720 Ω, below its 1 kΩ budget, and gm falls 1.75 dB at ss_hot against the 1.2 dB budget. The model, with the rf_input ratio, rout, Cpar, Ron and the TIA loop gain, lies 0.20 to 0.73 dB above the transistors (model_gain row, release run).
    * - R5
      - With all four switches held on, the TIA loop's feedback factor stays below 0.05 and the margin reads about 90° whatever the op-amp does.
      - leaves stability unshown

@@ -43,7 +43,7 @@ def test_where_fields():
 def test_table_of_two_corners_and_two_lo_frequencies(tmp_path):
     corners, rows = read_config(write_config(tmp_path))
     assert corners == ["tt", "ss_hot"]
-    assert [row["name"] for row in rows] == ["cpar", "gain"]
+    assert [row["name"] for row in rows] == ["gain", "cpar"]
     values_file = tmp_path / "values.csv"
     values_file.write_text("row,where,value,unit,netlist\n"
                            "gain,tt flo=900000000.0,34.45,dB,schematic\n"
@@ -52,9 +52,9 @@ def test_table_of_two_corners_and_two_lo_frequencies(tmp_path):
                            "gain,ss_hot flo=2400000000.0,31.95,dB,schematic\n")
     header, lines = table("small", corners, rows, read_values(values_file), {})
     assert header[4:6] == ["tt", "ss_hot"]
-    assert lines[0][:2] == ["cpar", ""] and lines[0][4:6] == ["not run", "not run"]
-    assert lines[1][:6] == ["gain", "0.9 GHz LO", "at least 28", "dB", "34.45", "32.75"]
-    assert lines[2][:6] == ["gain", "2.4 GHz LO", "at least 28", "dB", "33.94", "31.95"]
+    assert lines[0][:6] == ["gain", "0.9 GHz LO", "at least 28", "dB", "34.45", "32.75"]
+    assert lines[1][:6] == ["gain", "2.4 GHz LO", "at least 28", "dB", "33.94", "31.95"]
+    assert lines[2][:2] == ["cpar", ""] and lines[2][4:6] == ["not run", "not run"]
 
 
 def test_mismatch_row_shows_both_bounds(tmp_path):
@@ -64,7 +64,7 @@ def test_mismatch_row_shows_both_bounds(tmp_path):
                            'gain,"tt, 3sigma of 30 samples",-0.16,dB,schematic\n'
                            'gain,"tt, 3sigma of 30 samples",0.17,dB,schematic\n')
     _, lines = table("small", corners, rows, read_values(values_file), {})
-    assert lines[1][4] == "−0.16 / 0.17"
+    assert lines[0][4] == "−0.16 / 0.17"
 
 
 def test_unknown_corner_fails(tmp_path):

@@ -209,3 +209,13 @@ def test_switch_conducting_both_ways(dc):
 def test_channel_current_rejects_bad_input(ids, drain, source):
     with pytest.raises(MeasurementError):
         channel_current(ids, drain, source)
+
+
+def test_printed_figures_take_name_number_lines_only():
+    from tinsel_iq.measure import printed_figures
+    text = ("power_avg   =  3.041878e-02 from=  5e-08 to= 1.5e-07\n"
+            "Note: vdd = 1.2 is set\n"
+            "gain_db = 3x.1\n"
+            "vn_5m_nv = 1.11895\n"
+            "fc_khz = -34.8\n")
+    assert printed_figures(text) == {"power_avg": 0.03041878, "vn_5m_nv": 1.11895, "fc_khz": -34.8}

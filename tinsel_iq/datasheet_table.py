@@ -15,6 +15,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tinsel_iq.measure import printed_figures
+
 CONFIGS = ("tinsel_iq", "crossings", "core")
 SOURCES = {
     "model_noise": "model estimate from .noise block runs, merged core",
@@ -36,7 +38,7 @@ def read_config(path):
         raise TableError(f"{path}: no such configuration")
     corners, rows = [], []
     root = path.parent.parent
-    for part in (path, *[root / name for name in _includes(path)]):
+    for part in (*[root / name for name in _includes(path)], path):
         with open(part, "rb") as handle:
             try:
                 data = tomllib.load(handle)
@@ -104,7 +106,7 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.4g}".replace("-", "−")
+    return f"{value:.5g}".replace("-", "−")
 
 
 def table(config_name, corners, rows, values, sources):
@@ -169,7 +171,6 @@ NOISE_COLUMNS = (
     ("model_noise", "vn_rf_nv", "Rf term", "{:.3f}"),
     ("model_noise", "fc_khz", "flicker corner (kHz)", "{:.1f}"),
 )
-FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 
 def printed(path):
@@ -177,12 +178,7 @@ def printed(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such run log")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return printed_figures(path.read_text(errors="replace"))
 
 
 def noise_document(run, build, root=Path(".")):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,22 @@ def check_run_log(path):
 def default_log():
     folder = os.environ.get("SIGNOFF_DIR")
     return Path(folder) / "run.log" if folder else None
+
+
+FIGURE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.IGNORECASE)
+
+
+def printed_figures(text):
+    """Figures printed as name = number at the start of a line, as ngspice and the benches print them.
+
+    Words after the number (the from= and to= of a measure) are left alone.
+    """
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def tone(time, signal, frequency, start, stop):

@@ -15,8 +15,8 @@ import re
 import sys
 from pathlib import Path
 
-from tinsel_iq.command import run_ngspice
-from tinsel_iq.measure import MeasurementError, iq_figures, read_wrdata, tone
+from tinsel_iq.command import run_ngspice, signoff_environment
+from tinsel_iq.measure import MeasurementError, iq_figures, printed_figures, read_wrdata, tone
 from tinsel_iq.netlist import NetlistError
 from tinsel_iq.variant import with_series_source
 from tinsel_iq.model import ModelError, estimate, feedback_impedance, loop_margin, model_gain, read_inputs, report
@@ -29,7 +29,6 @@ NOISE_IF_HZ = 5e6
 GAIN_IF_HZ = 10e6
 TONE_HZ = 5e6
 WINDOW_S = (50e-9, 250e-9)
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FLO_PARAMETER = re.compile(r"^\s*\.param\s+flo\s*=", re.IGNORECASE)
 
 
@@ -50,15 +49,6 @@ def block_deck(template_text, header, netlist, flo, includes=()):
     head += [f".include {Path(path).resolve()}" for path in includes]
     head.append(f".param flo = {flo:.9g}")
     return "\n".join(head + body + [".end"]) + "\n"
-
-
-def printed_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def run_deck(workdir, name, text):
@@ -159,14 +149,7 @@ def main(argv=None):
         print("usage: python3 -m tinsel_iq.model_runs noise|gain", file=sys.stderr)
         return 2
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        flo = float(os.environ["SIGNOFF_FLO"])
-    except (KeyError, ValueError) as error:
-        print(f"model_runs: missing or bad sign-off variable {error}", file=sys.stderr)
-        return 2
-    try:
+        header, netlist, workdir, flo = signoff_environment()
         printed = commands[argv[0]](workdir, header, netlist, flo)
     except (RunError, ModelError, MeasurementError, OSError) as error:
         print(f"model_runs: {error}", file=sys.stderr)

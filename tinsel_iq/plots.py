@@ -12,9 +12,9 @@ from pathlib import Path
 import numpy as np
 
 from tinsel_iq import demod_post, if_sweep_post
+from tinsel_iq.measure import printed_figures
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?=\s|$)")
 PARAMETER = re.compile(rf"(\w+)\s*=\s*({NUMBER})(?=\s|$)")
 CORNER_LINE = re.compile(r"^\* run at (.+)$")
 FC_LINE = re.compile(rf"^#\s*fc_hz\s*=\s*({NUMBER})\s*$")
@@ -37,9 +37,7 @@ def read_figures(folder, names):
     found = {}
     for log in ("run.log", "post.log"):
         if (folder / log).is_file():
-            for line in (folder / log).read_text(errors="replace").splitlines():
-                if match := FIGURE_LINE.match(line.strip()):
-                    found[match[1]] = float(match[2])
+            found.update(printed_figures((folder / log).read_text(errors="replace")))
     missing = [name for name in names if name not in found]
     if missing:
         raise PlotError(f"{folder}: the run printed no number for {', '.join(missing)}")

@@ -26,16 +26,17 @@ With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted ch
 
 ## Results
 
-Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (commit "List the level converter's duty against its budget as not met"), which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml. The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction.
+Every figure below comes from the release run of 2026-12-23 (`make release`, which ran `signoff run --release` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml, on commit "Add make release and take the datasheet off the pending list"). The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. "Model" is an estimate of the Python model from .noise block runs on the merged core. The datasheet (doc/datasheet.rst) holds every row at every corner and crossing, with the main curves.
 
 | Figure | tt | Worst | Limit | Bench | Netlist |
 |---|---|---|---|---|---|
 | conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 33.9 dB | 31.9 dB (ss_hot) | at least 28 dB | demod | merged |
 | conversion gain, 0.9 GHz LO | 34.4 dB | 32.7 dB (ss_hot) | at least 28 dB | demod | merged |
-| I/Q phase error, untrimmed, 2.4 GHz LO | −0.31° | | | demod | merged |
+| input noise at 5 MHz IF, 2.4 GHz LO, DSB, without the source | 1.12 nV/√Hz | 1.50 nV/√Hz (ss_hot) | at most 6 nV/√Hz | model_noise | model |
+| flicker corner, 2.4 GHz LO | 34.9 kHz | 40.8 kHz (ss_hot) | at most 100 kHz | model_noise | model |
+| model gain against the transistors, 2.4 GHz LO | 0.29 dB | 0.73 dB (ss_hot) | at most 1 dB | model_gain | model, merged |
 | I/Q gain imbalance, 2.4 GHz LO | −0.003 dB | −0.071 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
 | the same at 3 sigma of mismatch, held-phase .ac estimate | | 0.171 dB | at most 0.2 dB (stretch) | iq_balance | merged |
-| output common mode | 0.359 V | | | demod | merged |
 | supply power, 2.4 GHz LO | 30.4 mW | | at most 35 mW (tt) | demod | merged |
 | largest signed switch DC current, share of the Gm branch | 0.21 % | 0.30 % (ss_cold) | at most 5 % | switch_dc | merged |
 | the same at 3 sigma of mismatch | | 1.10 % | at most 5 % | switch_dc | merged |
@@ -46,7 +47,6 @@ Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (
 | Gm common-mode loop phase margin | 69.7° | 69.7° (tt) | at least 55° | gm_loop | merged |
 | Cpar, total capacitance of one Gm output node | 294.1 fF | 300.0 fF (ss_hot) | at most 300 fF | core (core configuration) | Magic |
 | the same on the merged netlist | 294.0 fF | 299.96 fF (ss_hot) | at most 300 fF | core | merged |
-| LO gate net capacitance, I and Q | 91.24 fF (loip, loqp), 91.09 fF (loin, loqn) | | | core | merged |
 | Gm output CM with the LO stopped, from vcm | 3.2 mV | 7.7 mV (ss_cold) | at most 50 mV | core | merged |
 | power-up settling of the Gm and TIA CMs | 378 ns | 530 ns (ss_hot) | at most 1000 ns | powerup | merged |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
@@ -54,9 +54,11 @@ Every figure below comes from the clean-clone run of `make test` on 2026-12-23 (
 
 Cpar is met with 0.04 fF to spare at ss_hot. Most of it is the capacitance of the Gm and switch devices, since the extracted wiring capacitors on each Gm output sum to 13.7 to 14.3 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 29.8 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.22 %, and the phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.552 V at ss, −40 °C and 1.32 V, and 1.476 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
-The input noise and flicker corner of the whole demodulator and the model's agreement with the transistors wait for the Python model. The LO phase over mismatch is not met after three attempts of a new chain design, and the level converter's duty is over its budget. These, and every part not built yet, stand in signoff/pending, which `make test` prints. The clean-clone run was pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, and took 42.5 minutes and 84 CPU-minutes in all (user time of the whole run). On those two cores one demod run at tt took 1.7 minutes and one powerup run 4.3 minutes, and the locked configuration's benches took 50 run-minutes without switch_dc (lo_phase 17.3 over 34 runs, powerup 17.0, demod 13.2), read from the run folders. The crossings took 8 minutes.
+The noise rows take the higher of the model's two forms of the op-amp factor, the first-order 2π·fLO·Cpar/gm + 1/(gm·Rf) and the fuller (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), which is the fuller at every corner. A transistor run with a tone in series with one op-amp input gives a factor up to 3 % above the fuller form at 2.4 GHz LO and 13 % above it at 0.9 GHz (datasheet, Input noise).
 
-The doc folder holds the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
+The release run's verdicts are SIGNOFF PASS for the core and the crossings and SIGNOFF FAIL for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch. That row is not met after three attempts of a new chain design, and the level converter's duty is over its budget. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
+
+The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
 ## Use
 
@@ -83,8 +85,8 @@ The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.d
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level tinsel_iq |
 | layout/ | the core's layout script, the finger merger for its extraction, and the script that draws its picture |
-| bench/ | ngspice decks, one a bench |
-| tinsel_iq/ | measurement code: tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling, step response, input impedance, and the top-level variants that the command benches write |
+| bench/ | ngspice decks, one a bench, and the model's block-run decks (model_*.sp) |
+| tinsel_iq/ | the model of gain and noise (model.py) and its block runs (model_runs.py), measurement code (tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling, step response, input impedance), the top-level variants that the command benches write, and the datasheet's plots, tables and area estimate |
 | tests/ | pytest cases of the measurement code; tests/cases holds inputs written for them, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, headroom table and design notes |
+| doc/ | datasheet with its curves (doc/curves) and generated tables, design review, headroom table and design notes |
