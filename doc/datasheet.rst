@@ -115,7 +115,7 @@ A host that drives the pins from a low-impedance stage, such as an LNA's output,
 Input noise
 -----------
 
-The input noise is an estimate of the Python model, labelled so wherever it is printed. It is referred to the RF pins, differential, in the double-sideband convention of the first reference (A 1.5-V 0.7–2.5-GHz CMOS Quadrature Demodulator for Multiband Direct-Conversion Receivers, Section IV-B): the output noise at IF, which holds the noise of both sidebands around every LO harmonic, over √2 times the conversion gain of a single tone. The source's own noise is left out, and its 200 Ω are a noiseless conductance in the block run. The sum has three terms.
+The input noise is an estimate of the Python model, labelled so wherever it is printed. It is referred to the RF pins, differential, in the double-sideband convention of the first reference (A 1.5-V 0.7–2.5-GHz CMOS Quadrature Demodulator for Multiband Direct-Conversion Receivers, Section IV-B): the output noise at IF, which holds the noise of both sidebands around every LO harmonic, over √2 times the conversion gain of a single tone. The source's own noise is left out, and its 200 Ω is a noiseless conductance in the block run. The sum has three terms.
 
 * Gm, with rf_input and its bias network: a .noise run of rf_input, the core and the Gm CMFB with one LO phase held on, its gates on behavioural sources as in the core bench, gives the noise current into the TIA inputs. The model folds it from both sidebands of each odd LO harmonic with the weight 1/k² of square-wave switching, up to the sum π²/8, and refers it to the pins through the same run's transfer at fLO. The held switches' thermal noise is part of this term.
 * Op-amp: the op-amp's input noise spectrum by .noise at unity feedback, times a factor, over √2 and the rf_input ratio.
