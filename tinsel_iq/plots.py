@@ -23,6 +23,7 @@ NOISE_CORNER_LINE = re.compile(r"^#\s*corner\s*=\s*(\S.*)$")
 LOOPS = ("tdmstopped", "tdmheld", "tcmstopped", "tcmheld")
 NOISE_COLUMNS = ("if_hz", "total_nv", "gm_nv", "opamp_nv", "rf_nv")
 
+
 class PlotError(Exception):
     pass
 
