@@ -78,7 +78,7 @@ The table holds every row of the three sign-off configurations at every corner a
 Conversion gain
 ---------------
 
-The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.20 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row).
+The conversion gain is referred to the RF pins. It is the lower of I and Q at 10 MHz IF, from a 150 ns transient of the whole circuit measured over its last 100 ns (demod bench). The model gives (2/π)·gm·Zf with the rf_input ratio, Zf = Rf‖Cf and the TIA's closed-loop share T/(1 + T), where the loop gain T = A·Zs/(Zs + Zf) takes the op-amp's gain A, its input admittance and the source impedance Zs = Ron + rout‖(2π·fLO·Cpar)⁻¹ from block runs at the same corner. It lies 0.20 to 0.73 dB above the transistors at 2.4 GHz LO (model_gain row, release run).
 
 .. image:: curves/gain_lo.png
    :alt: conversion gain against LO frequency at tt
@@ -241,4 +241,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−4.33° at mean − 3 sigma, against ±2°), after three recorded attempts, and the level converter's duty error exceeds its share of the LO phase budget. Both stand in ``signoff/pending`` with their figures.
+The LO quadrature phase error row is not met (−4.33° at mean − 3 sigma in the release run, against ±2°), after three recorded attempts, and the level converter's duty error exceeds its share of the LO phase budget. Both stand in ``signoff/pending`` with their figures.

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from tinsel_iq import if_sweep_post
 from tinsel_iq.if_sweep_post import IFS_HZ, WINDOW_S, if_gains
 
-ROOT = if_sweep_post.Path(__file__).parent.parent
+ROOT = Path(__file__).parent.parent
 FLO = 2.4e9
 
 

@@ -1,11 +1,8 @@
 """Conversion gain of I and Q at each IF of the if_sweep bench's multitone run."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from tinsel_iq.measure import MeasurementError, check_run_log, default_log, iq_figures, read_wrdata
+from tinsel_iq.measure import iq_figures, run_post
 
 IFS_HZ = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6)
 WINDOW_S = (50e-9, 1050e-9)
@@ -27,29 +24,7 @@ def if_gains(time, waves, flo):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/if_sweep.txt)")
-    parser.add_argument("--flo", type=float, default=None, help="LO frequency in Hz (default: $SIGNOFF_FLO)")
-    parser.add_argument("--log", default=default_log(), help="ngspice log to check (default: $SIGNOFF_DIR/run.log)")
-    args = parser.parse_args(argv)
-
-    try:
-        path = args.waveforms or Path(os.environ.get("SIGNOFF_DIR", ".")) / "if_sweep.txt"
-        flo = args.flo if args.flo is not None else float(os.environ["SIGNOFF_FLO"])
-        if args.log:
-            check_run_log(args.log)
-        time, waves = read_wrdata(path, COLUMNS)
-        figures = if_gains(time, waves, flo)
-    except KeyError:
-        print("if_sweep_post: no LO frequency (give --flo or set SIGNOFF_FLO)", file=sys.stderr)
-        return 2
-    except (MeasurementError, ValueError) as error:
-        print(f"if_sweep_post: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post(argv, "if_sweep_post", __doc__, "if_sweep.txt", COLUMNS, if_gains)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +49,44 @@ def check_run_log(path):
         raise MeasurementError(f"{path}: no simulator log")
     if FALLBACK_NOTE in path.read_text(errors="replace"):
         raise MeasurementError(f"{path}: the operating point converged only by the transient fallback")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_post(argv, name, description, waveform_file, columns, compute):
+    """Command line of a post step: read the deck's waveform file, compute(time, waves, flo), print.
+
+    The file defaults to $SIGNOFF_DIR/waveform_file and the LO frequency to $SIGNOFF_FLO. A missing
+    or garbled file, a missing frequency or a run that fell back to a transient operating point
+    returns 2.
+    """
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=name, description=description)
+    parser.add_argument("waveforms", nargs="?", help=f"wrdata file (default: $SIGNOFF_DIR/{waveform_file})")
+    parser.add_argument("--flo", type=float, default=None, help="LO frequency in Hz (default: $SIGNOFF_FLO)")
+    parser.add_argument("--log", default=default_log(), help="ngspice log to check (default: $SIGNOFF_DIR/run.log)")
+    args = parser.parse_args(argv)
+
+    try:
+        path = args.waveforms or Path(os.environ.get("SIGNOFF_DIR", ".")) / waveform_file
+        flo = args.flo if args.flo is not None else float(os.environ["SIGNOFF_FLO"])
+        if args.log:
+            check_run_log(args.log)
+        time, waves = read_wrdata(path, columns)
+        figures = compute(time, waves, flo)
+    except KeyError:
+        print(f"{name}: no LO frequency (give --flo or set SIGNOFF_FLO)", file=sys.stderr)
+        return 2
+    except (MeasurementError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+
+    print_figures(figures)
+    return 0
 
 
 def default_log():

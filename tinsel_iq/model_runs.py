@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from tinsel_iq.command import run_ngspice, signoff_environment
-from tinsel_iq.measure import MeasurementError, iq_figures, printed_figures, read_wrdata, tone
+from tinsel_iq.measure import MeasurementError, iq_figures, print_figures, printed_figures, read_wrdata, tone
 from tinsel_iq.netlist import NetlistError
 from tinsel_iq.variant import with_series_source
 from tinsel_iq.model import ModelError, estimate, feedback_impedance, loop_margin, model_gain, read_inputs, report
@@ -154,8 +154,7 @@ def main(argv=None):
     except (RunError, ModelError, MeasurementError, OSError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 2
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
     return 0
 
 

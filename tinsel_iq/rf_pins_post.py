@@ -1,12 +1,9 @@
 """Input impedance at the RF pins and gain from the source EMF, from the rf_pins transient."""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from tinsel_iq.measure import MeasurementError, check_run_log, default_log, iq_figures, read_wrdata, tone
+from tinsel_iq.measure import MeasurementError, iq_figures, run_post, tone
 
 IF_HZ = 10e6
 WINDOW_S = (50e-9, 150e-9)
@@ -56,29 +53,7 @@ def figures(time, waves, flo):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/rf_pins.txt)")
-    parser.add_argument("--flo", type=float, default=None, help="LO frequency in Hz (default: $SIGNOFF_FLO)")
-    parser.add_argument("--log", default=default_log(), help="ngspice log to check (default: $SIGNOFF_DIR/run.log)")
-    args = parser.parse_args(argv)
-
-    try:
-        path = args.waveforms or Path(os.environ.get("SIGNOFF_DIR", ".")) / "rf_pins.txt"
-        flo = args.flo if args.flo is not None else float(os.environ["SIGNOFF_FLO"])
-        if args.log:
-            check_run_log(args.log)
-        time, waves = read_wrdata(path, COLUMNS)
-        result = figures(time, waves, flo)
-    except KeyError:
-        print("rf_pins_post: no LO frequency (give --flo or set SIGNOFF_FLO)", file=sys.stderr)
-        return 2
-    except (MeasurementError, ValueError) as error:
-        print(f"rf_pins_post: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post(argv, "rf_pins_post", __doc__, "rf_pins.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

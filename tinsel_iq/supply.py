@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from tinsel_iq.command import TOP, build_deck, run_ngspice, signoff_environment
-from tinsel_iq.measure import MeasurementError, read_wrdata
+from tinsel_iq.measure import MeasurementError, print_figures, read_wrdata
 from tinsel_iq.netlist import NetlistError, instance_parts
 from tinsel_iq.switch_dc import dc_average
 from tinsel_iq.variant import split_supplies
@@ -93,8 +93,7 @@ def main():
         print(f"supply: {error}", file=sys.stderr)
         return 2
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from tinsel_iq.command import TOP, build_deck, run_ngspice, signoff_environment
-from tinsel_iq.measure import MeasurementError, read_wrdata
+from tinsel_iq.measure import MeasurementError, print_figures, read_wrdata
 from tinsel_iq.netlist import NetlistError
 from tinsel_iq.powerup_post import running_mean
 from tinsel_iq.step_response import (MARGIN_WITHOUT_OVERSHOOT, equivalent_margin, pulse_figures,
@@ -88,8 +88,7 @@ def main():
         print(f"tia_step: {error}", file=sys.stderr)
         return 2
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     if "pm_step_deg" not in result:
         print(f"tia_step: no overshoot above {OVERSHOOT_FLOOR * 100:g} % of the step, so the matching "
               f"second-order margin is at least {MARGIN_WITHOUT_OVERSHOOT:.1f} deg")
