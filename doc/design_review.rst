@@ -139,7 +139,7 @@ The first circuit was read against its own runs, and the revised plan against th
      - can time out the locked rows and CI
      - layout/merge_fingers.py merges each device's fingers back into one instance and keeps every extracted capacitor. switch_dc groups parallel devices into one switch.
      - the extracted demod and powerup run times; switch_dc with a finger-split case netlist
-     - The extraction gives 724 devices against the schematic's 32, and demod on it did not finish in 10 minutes. Merged, it has 34 MOS devices, and the merger adds the outer fringe that the kit's cards keep for one finger only (C2). switch_dc finds eight switches in a finger-split case netlist (pytest). demod takes steps up to 10 ps and powerup up to 100 ps, which moved the gain by 0.02 dB and the settling by under 0.1 ns at tt (ngspice on the tt decks that signoff wrote, with only the step limit changed). The clean-clone run of .ci/run after the model benches were added, pinned to two cores, took 56.9 minutes and 111 CPU-minutes in all (user time), within the 150 CPU-minutes and the 120 minutes of a 2-core machine. The run times are given in the README.
+     - The extraction gives 724 devices against the schematic's 32, and demod on it did not finish in 10 minutes. Merged, it has 34 MOS devices, and the merger adds the outer fringe that the kit's cards keep for one finger only (C2). switch_dc finds eight switches in a finger-split case netlist (pytest). demod takes steps up to 10 ps and powerup up to 100 ps, which moved the gain by 0.02 dB and the settling by under 0.1 ns at tt (ngspice on the tt decks that signoff wrote, with only the step limit changed). The clean-clone run of .ci/run after the model benches were added, pinned to two cores, took 54.7 minutes and 106 CPU-minutes in all (user time), within the 150 CPU-minutes and the 120 minutes of a 2-core machine. The run times are given in the README.
    * - R13
      - The switch gates are AC-coupled, so the first edge after a stop of 2fLO can lift a gate by a whole swing above its bias, past the kit's 1.65 V.
      - overstresses the switch oxide at every LO start

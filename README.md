@@ -58,7 +58,7 @@ The noise rows take the higher of the model's two forms of the op-amp factor, th
 
 The release run's verdicts are SIGNOFF PASS for the core and the crossings and SIGNOFF FAIL for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch. That row is not met after three attempts of a new chain design, and the level converter's duty is over its budget. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
 
-CI (`.ci/run`, which runs `make test`) passed on a clean clone pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, on commit "Datasheet wording": pytest 165 passed, SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for signoff/tinsel_iq.toml with 17 of 18 rows met and the LO phase row pending. It took 56.9 minutes and 111 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows.
+CI (`.ci/run`, which runs `make test`) passed on a clean clone pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, on commit "One command line for the post steps and one printer of figures; name the release run beside the datasheet's figures": pytest 165 passed, SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for signoff/tinsel_iq.toml with 17 of 18 rows met and the LO phase row pending. It took 54.7 minutes and 106 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
