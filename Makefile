@@ -16,6 +16,7 @@ SHEET_LO_PHASE = $(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --
 SHEET_NOISE = $(PYTHON) -m tinsel_iq.model --lo 2.4e9 --if 5e6 --spectrum $(RUNS)/sheet_noise/spectrum.csv
 
 .PHONY: deps typ corners mc noise pytest test release lock clean core-gds core-netlist core-pex loop-step rf-pins supply
+.PHONY: lo-band lo-budget
 .PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
 
 deps:
@@ -48,6 +49,19 @@ rf-pins: deps core-netlist
 
 supply: deps core-netlist
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt --at flo=2.4e9 --samples 0 --out build/signoff/supply
+
+# lo_phase over 30 samples at both band edges, and the gate fundamental at the lowest LO of the
+# divide-by-four path, recorded outside CI
+lo-band: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=0.7e9,2.5e9 --samples 30 -j $(JOBS) --out $(RUNS)/lo_band
+	for corner in tt ss_cold; do \
+		$(SIGNOFF) sim $(CONFIG) lo_phase --corner $$corner --at flo=0.35e9 --samples 0 -j 1 --out $(RUNS)/lo_low_$$corner || exit 1; \
+	done
+
+# per-stage sigma of the LO phase from one-device perturbation runs at tt and 2.4 GHz LO
+lo-budget: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/lo_budget
+	$(PYTHON) -m tinsel_iq.lo_budget $(RUNS)/lo_budget -j $(JOBS)
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -16,8 +16,8 @@ xpp cascn gpp ptail vdd sg13_lv_pmos w=480u l=0.2u ng=40 ; 22 mS at 2 mA, l=0.13
 xpn cascp gpn ptail vdd sg13_lv_pmos w=480u l=0.2u ng=40 ; 22 mS at 2 mA, l=0.13 u matched 3x worse
 
 * pmos cascode
-xcn outn cascode cascn cascn sg13_lv_pmos w=150u l=0.13u ng=16 ; hides the wide pair from cpar
-xcp outp cascode cascp cascp sg13_lv_pmos w=150u l=0.13u ng=16 ; hides the wide pair from cpar
+xcn outn cascode cascn cascn sg13_lv_pmos w=130u l=0.13u ng=16 ; hides the wide pair from cpar, narrow enough to leave cpar 8 fF under its limit
+xcp outp cascode cascp cascp sg13_lv_pmos w=130u l=0.13u ng=16 ; hides the wide pair from cpar, narrow enough to leave cpar 8 fF under its limit
 
 * cascode gate
 * The gate sits near vss at ss_cold, where the pair needs the room, and rises

@@ -156,7 +156,9 @@ The TIA's differential and common-mode loops are broken at the op-amp outputs by
      - 21.5 mV step (2.151 kΩ), no overshoot (0.0006 %), 2 % settling in 30.5 ns
      - output CM peak 0.68 mV
 
-A second-order loop without overshoot has at least 76.3° of margin, which agrees with the model's 92° and lies between the two bounding states. The step is a weak check of the margin, because the Rf·Cf pole at 30 MHz lies below the loop's crossover and smooths the output. After a common-mode step the TIA input CM takes 65 ns to come back within 10 % of its 3.95 mV peak. The tia_loop and tia_step figures come from ``signoff sim signoff/tinsel_iq.toml tia_loop --corner tt`` and ``tia_step --corner tt --at flo=2.4e9``, the model's from ``model_noise --corner tt --at flo=2.4e9``, all on the merged core.
+A second-order loop without overshoot has at least 76.3° of margin, which agrees with the model's 92° and lies between the two bounding states. The step is a weak check of the margin, because the Rf·Cf pole at 30 MHz lies below the loop's crossover and smooths the output. The TIA figures above come from ``signoff sim signoff/tinsel_iq.toml tia_loop --corner tt`` and ``tia_step --corner tt --at flo=2.4e9``, the model's from ``model_noise --corner tt --at flo=2.4e9``, all on the merged core.
+
+The step also moves the TIA input common mode, by 3.96 mV, which then decays with a time constant of 29.6 ns (cm_in_decay_ns of tia_step, measured from the peak to 1/e of it) and comes back within 10 % of its peak after 65 ns. That time is set by the Gm CM loop, not by the TIA. The TIA's own CMFB holds the output common mode (0.67 mV peak) with a crossover near 28 MHz, but the input common mode is the level at which the Gm's NMOS and PMOS currents balance, and only the Gm CMFB moves it, through the Gm's PMOS tail. gm_loop gives that loop a crossover of 4.6 MHz with 2fLO stopped and 4.7 MHz with one phase held, at 70° of margin, and a loop with that much margin settles as one pole near its crossover, 1/(2π·4.7 MHz) = 34 ns. The tia_step figures here are from ``signoff sim signoff/tinsel_iq.toml tia_step --corner tt --at flo=2.4e9 --samples 0`` with the cascode of 130 µm, and the gm_loop figures from ``gm_loop --corner tt``, both on the merged core.
 
 .. image:: curves/tia_loop.png
    :alt: TIA loop gain and phase in both states at tt

@@ -296,8 +296,8 @@ nets["bbn"] = ("m2", quad_far - 0.3, bbn_y)
 # pmos cascodes, each in its own well with its source as body
 cascode_width = 16 * 0.51 + 0.3
 y_cascode = quad.top + 2.4
-cn = Device(half, "pmos", 150.0, 0.13, 16, centre - 1.25 - cascode_width, y_cascode)
-cp = Device(half, "pmos", 150.0, 0.13, 16, centre + 1.25, y_cascode)
+cn = Device(half, "pmos", 130.0, 0.13, 16, centre - 1.25 - cascode_width, y_cascode)
+cp = Device(half, "pmos", 130.0, 0.13, 16, centre + 1.25, y_cascode)
 y_ntap_cascode = cn.top + 0.6
 for device in (cn, cp):
     tap_centre = tap(half, "ntap1", device.x, y_ntap_cascode, cascode_width)

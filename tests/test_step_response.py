@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tinsel_iq.measure import MeasurementError
-from tinsel_iq.step_response import (MARGIN_WITHOUT_OVERSHOOT, damping, equivalent_margin,
+from tinsel_iq.step_response import (MARGIN_WITHOUT_OVERSHOOT, damping, decay_time, equivalent_margin,
                                      pulse_figures, step_figures)
 
 START = 20e-9
@@ -122,3 +122,32 @@ def test_pulse_peak_and_recovery(time):
 def test_pulse_rejects_no_response(time):
     with pytest.raises(MeasurementError, match="no response"):
         pulse_figures(time, np.full_like(time, 0.36), START)
+
+
+def test_decay_of_a_one_pole_recovery(time):
+    t = np.clip(time - START, 0, None)
+    for tau, sign in ((30e-9, 1), (12e-9, -1)):
+        pulse = sign * 4e-3 * np.exp(-t / tau) * (time >= START)
+        assert decay_time(time, 0.36 + pulse, START) == pytest.approx(tau, rel=0.005)
+
+
+def test_decay_follows_the_slow_pole(time):
+    # a fast rise and a slow fall: the 1/e point after the peak is near the slow time constant
+    fast, slow = 1e-9, 30e-9
+    t = np.clip(time - START, 0, None)
+    pulse = 4e-3 * (np.exp(-t / slow) - np.exp(-t / fast))
+    assert decay_time(time, 0.36 + pulse, START) == pytest.approx(slow, rel=0.05)
+    assert decay_time(time, 0.36 - pulse, START) == pytest.approx(slow, rel=0.05)
+
+
+def test_decay_that_never_falls_fails(time):
+    held = 4e-3 * (time >= START + 1e-9)
+    with pytest.raises(MeasurementError, match="1/e"):
+        decay_time(time, 0.36 + held, START)
+
+
+def test_decay_rejects_garbled_input(time):
+    with pytest.raises(MeasurementError):
+        decay_time(time, np.full_like(time, np.nan), START)
+    with pytest.raises(MeasurementError):
+        decay_time(time[:10], np.zeros(10), START)

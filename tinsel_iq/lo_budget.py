@@ -221,11 +221,11 @@ def moved_models(models=MODELS):
     return "\n".join(blocks) + "\n"
 
 
-def run_folder(signoff_out):
-    """The one lo_phase run of a signoff sim output folder, with its start-up file."""
-    runs = sorted(Path(signoff_out).glob("spec/lo_phase/*/run.sp"))
+def run_folder(signoff_out, bench="lo_phase"):
+    """The one run of a bench in a signoff sim output folder, with its start-up file."""
+    runs = sorted(Path(signoff_out).glob(f"spec/{bench}/*/run.sp"))
     if len(runs) != 1:
-        raise MeasurementError(f"{signoff_out}: {len(runs)} lo_phase runs, expected one (--samples 0, one corner and flo)")
+        raise MeasurementError(f"{signoff_out}: {len(runs)} {bench} runs, expected one (--samples 0, one corner and flo)")
     init = Path(signoff_out) / "spice" / ".spiceinit"
     if not init.is_file():
         raise MeasurementError(f"{init}: no ngspice start-up file")
@@ -252,16 +252,17 @@ def deck_lines(run):
     return lines[:-1]
 
 
-def parse_figures(text, source):
+def parse_figures(text, source, required=("phase_err_deg",)):
     values = {}
     for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", text, re.I):
         values[name.lower()] = float(value)
-    if "phase_err_deg" not in values:
-        raise MeasurementError(f"{source}: no phase_err_deg in the ngspice output")
+    missing = [name for name in required if name not in values]
+    if missing or not values:
+        raise MeasurementError(f"{source}: no {' or '.join(missing) or 'figure'} in the ngspice output")
     return values
 
 
-def simulate(workdir, name, lines, init):
+def simulate(workdir, name, lines, init, required=("phase_err_deg",)):
     deck = Path(workdir) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     log = Path(workdir) / f"{name}.log"
@@ -273,7 +274,21 @@ def simulate(workdir, name, lines, init):
         raise MeasurementError(f"ngspice failed, see {log}")
     if "Transient op started" in text:
         raise MeasurementError(f"{log}: operating point only by the transient fallback")
-    return parse_figures(text, log)
+    return parse_figures(text, log, required)
+
+
+def parse_move(item):
+    """PATH:KIND=N, a device moved by N sigmas of one kind."""
+    path, separator, rest = item.partition(":")
+    kind, equals, value = rest.partition("=")
+    parameter = {"vt": "nvt", "beta": "nbeta", "length": "nl", "rsh": "nrsh"}.get(kind)
+    try:
+        sigmas = float(value)
+    except ValueError:
+        sigmas = None
+    if not separator or not equals or not path or parameter is None or sigmas is None:
+        raise MeasurementError(f"bad move {item!r}, expected PATH:KIND=N with KIND one of vt, beta, length, rsh")
+    return path, f"{parameter}={sigmas:g}"
 
 
 def stage_of(path):
@@ -325,7 +340,13 @@ def main(argv=None):
     parser.add_argument("--sigmas", type=float, default=2.0)
     parser.add_argument("--work", default=None, help="run folder, default RUN/budget")
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--bench", default="lo_phase")
+    parser.add_argument("--move", nargs="+", default=None,
+                        help="PATH:KIND=N: run the bench once with these devices moved together, and print its figures")
     args = parser.parse_args(argv)
+
+    if args.move:
+        return moved_run(args)
 
     try:
         run, init = run_folder(args.run)
@@ -371,6 +392,31 @@ def main(argv=None):
     for stage in sorted(stages):
         print(f"  {stage:40s} {stages[stage]:.3f}")
     print(f"sigma_deg = {total:.4f}")
+    return 0
+
+
+def moved_run(args):
+    """One run of the bench with every listed device moved, beside the nominal run."""
+    try:
+        run, init = run_folder(args.run, args.bench)
+        moves = [parse_move(item) for item in args.move]
+        lines = deck_lines(run) + moved_models().splitlines()
+        moved = lines
+        for path, extra in moves:
+            moved = perturbed_lines(moved, path, [extra])
+        work = Path(args.work or Path(args.run) / "moved")
+        work.mkdir(parents=True, exist_ok=True)
+        (work / ".spiceinit").write_text(init.read_text())
+        (work / "cells.spice").write_text((run.parent / "cells.spice").read_text())
+        jobs = [("nominal", lines), ("moved", moved)]
+        with ThreadPoolExecutor(max_workers=max(1, min(2, args.jobs))) as pool:
+            nominal, result = pool.map(lambda job: simulate(work, job[0], job[1], init, ()), jobs)
+    except MeasurementError as error:
+        print(f"lo_budget: {error}", file=sys.stderr)
+        return 2
+    print(f"moved: {' '.join(args.move)}")
+    for name in sorted(result):
+        print(f"{name} = {result[name]:.6g} (nominal {nominal.get(name, float('nan')):.6g})")
     return 0
 
 

@@ -88,6 +88,27 @@ def pulse_figures(time, signal, start, fraction=0.1, minimum=1e-6):
     return figures
 
 
+def decay_time(time, signal, start, minimum=1e-6):
+    """Time from the peak excursion after a step at start until it first falls to 1/e of the peak.
+
+    For a response that one dominant loop pole pulls back, this is that pole's time constant.
+    """
+    figures = pulse_figures(time, signal, start, fraction=None, minimum=minimum)
+    time, signal = _checked(time, signal, start)
+    baseline = _mean(time, signal, start - BASELINE_S, start)
+    excursion = np.sign(figures["peak"]) * (signal - baseline)
+    level = abs(figures["peak"]) / math.e
+    peak_index = int(np.searchsorted(time, start + figures["peak_time"]))
+    below = np.nonzero(excursion[peak_index:] <= level)[0]
+    if not below.size:
+        raise MeasurementError("the excursion does not fall to 1/e of its peak within the waveform")
+    index = peak_index + int(below[0])
+    first, second = excursion[index - 1], excursion[index]
+    share = (first - level) / (first - second) if first != second else 1.0
+    crossing = time[index - 1] + share * (time[index] - time[index - 1])
+    return float(crossing - start - figures["peak_time"])
+
+
 def damping(overshoot):
     """Damping factor of a second-order system whose step overshoots by this fraction."""
     if not 0 < overshoot < 1:

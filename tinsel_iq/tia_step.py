@@ -11,8 +11,8 @@ from tinsel_iq.command import TOP, build_deck, run_ngspice, signoff_environment
 from tinsel_iq.measure import MeasurementError, print_figures, read_wrdata
 from tinsel_iq.netlist import NetlistError
 from tinsel_iq.powerup_post import running_mean
-from tinsel_iq.step_response import (MARGIN_WITHOUT_OVERSHOOT, equivalent_margin, pulse_figures,
-                                     step_figures)
+from tinsel_iq.step_response import (MARGIN_WITHOUT_OVERSHOOT, decay_time, equivalent_margin,
+                                     pulse_figures, step_figures)
 from tinsel_iq.variant import with_ports
 
 STIMULUS = Path("bench/tia_step.sp")
@@ -57,7 +57,8 @@ def figures(time, waves, flo):
     centred = time - period / 2
     dm = step_figures(centred, running_mean(time, waves["dm"], period), STEP_S)
     cm = pulse_figures(centred, running_mean(time, waves["cm"], period), STEP_S, fraction=None)
-    cm_in = pulse_figures(centred, running_mean(time, waves["cm_in"], period), STEP_S)
+    cm_in_mean = running_mean(time, waves["cm_in"], period)
+    cm_in = pulse_figures(centred, cm_in_mean, STEP_S)
     result = {
         "dm_step_mv": dm["step"] * 1e3,
         "dm_zt_kohm": dm["step"] / (2 * STEP_A) / 1e3,
@@ -66,6 +67,7 @@ def figures(time, waves, flo):
         "cm_peak_mv": cm["peak"] * 1e3,
         "cm_in_peak_mv": cm_in["peak"] * 1e3,
         "cm_in_recover_ns": cm_in["recovery"] * 1e9,
+        "cm_in_decay_ns": decay_time(centred, cm_in_mean, STEP_S) * 1e9,
     }
     if dm["overshoot"] > OVERSHOOT_FLOOR:
         result["pm_step_deg"] = equivalent_margin(dm["overshoot"])
