@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tinsel_iq.lo_stages import crossings, probe, stage_table
+from tinsel_iq import lo_budget
+from tinsel_iq.lo_stages import crossings, device_current, device_model, probe, stage_table
 from tinsel_iq.measure import MeasurementError
 
 PERIOD = 1 / 2.4e9
@@ -88,3 +89,20 @@ def test_node_that_leads_its_driver_a_little(time):
     second = trapezoid(time, 9e-12, 30e-12, 30e-12)
     rows = stage_table(time, [("drive", first), ("gate", second)], 4 * PERIOD, PERIOD)
     assert rows[1]["rise_delay"] == pytest.approx(-1e-12, abs=0.2e-12)
+
+
+def test_device_model_found_through_the_subcircuits():
+    lines = lo_budget.logical_lines(""".subckt stage in out vdd vss
+xfirstp1 out in vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2
+xfirstn1 out in vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xload vdd out vss rppd w=1u l=2u b=0
+.ends stage
+xdriverip a b vdd 0 stage
+""")
+    assert device_model(lines, "xdriverip.xfirstp1") == "sg13_lv_pmos"
+    assert device_model(lines, "xdriverip.xfirstn1") == "sg13_lv_nmos"
+    assert device_current("xdriverip.xfirstp1", "sg13_lv_pmos") == "@n.xdriverip.xfirstp1.nsg13_lv_pmos[ids]"
+    with pytest.raises(MeasurementError):
+        device_model(lines, "xdriverip.xload")
+    with pytest.raises(MeasurementError):
+        device_model(lines, "xdriverqp.xfirstp1")

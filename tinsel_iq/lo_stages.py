@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tinsel_iq.lo_budget import deck_lines, run_folder
+from tinsel_iq.lo_budget import MOS, deck_lines, instance_model, run_folder, subcircuits, top_range
 from tinsel_iq.measure import MeasurementError, check_run_log, read_wrdata
 
 CYCLES = 4
@@ -86,9 +86,30 @@ def probe(name):
     raise MeasurementError(f"bad node {name!r}, expected NODE or NODE-NODE")
 
 
-def device_current(path):
+def device_model(lines, path):
+    """The kit model that the device at path calls, found through the subcircuits."""
+    found = subcircuits(lines)
+    names = path.lower().split(".")
+    scope = top_range(lines, found)
+    for depth, name in enumerate(names):
+        line = next((lines[index] for index in scope
+                     if lines[index].split() and lines[index].split()[0].lower() == name), None)
+        if line is None:
+            raise MeasurementError(f"no instance {'.'.join(names[:depth + 1])}")
+        model = instance_model(line)
+        if depth == len(names) - 1:
+            if model not in MOS:
+                raise MeasurementError(f"{path} is a {model}, not a kit MOS device")
+            return model
+        if model not in found:
+            raise MeasurementError(f"{'.'.join(names[:depth + 1])} calls {model}, which is not defined")
+        start, end = found[model]
+        scope = range(start + 1, end)
+
+
+def device_current(path, model):
     """The drain current vector of a kit MOS device at path in a schematic netlist."""
-    return f"@n.{path}.nsg13_lv_{'pmos' if path.endswith('p') else 'nmos'}[ids]"
+    return f"@n.{path}.n{model}[ids]"
 
 
 def main(argv=None):
@@ -115,10 +136,12 @@ def main(argv=None):
         currents = [f"current{index}" for index in range(len(args.currents))]
         control = [".control", "run"]
         control += [f"let {vector} = {probe(node)}" for vector, node in zip(vectors, args.nodes)]
-        control += [f"let {vector} = {device_current(path)}" for vector, path in zip(currents, args.currents)]
+        models = [device_model(lines, path) for path in args.currents]
+        control += [f"let {vector} = {device_current(path, model)}"
+                    for vector, path, model in zip(currents, args.currents, models)]
         control += ["wrdata stages.txt " + " ".join(vectors + currents), ".endc"]
         saves = [f".save {probe(node).replace('-v(', ' v(')}" for node in args.nodes]
-        saves += [f".save {device_current(path)}" for path in args.currents]
+        saves += [f".save {device_current(path, model)}" for path, model in zip(args.currents, models)]
         deck = work / "stages.sp"
         deck.write_text("\n".join(lines + saves + control) + "\n.end\n")
         log = work / "stages.log"
