@@ -5,19 +5,20 @@ xloadp vdd qp vss rppd w=2u l=6.2u b=0 ; 800 ohm, 0.5 V swing into the driver co
 xloadn vdd qn vss rppd w=2u l=6.2u b=0 ; 800 ohm, 0.5 V swing into the driver couplings, w for 0.5 % match
 
 * track pair
-xtrackp qn dp track vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 100 uA/um, fits under vdd with the clock device at ss
-xtrackn qp dn track vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 100 uA/um, fits under vdd with the clock device at ss
+xtrackp qn dp track vss sg13_lv_nmos w=10u l=0.13u ng=5 ; fully steered by the latch swing
+xtrackn qp dn track vss sg13_lv_nmos w=10u l=0.13u ng=5 ; fully steered by the latch swing
 
 * hold pair
 xholdp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=3 ; loop gain above 1 with 800 ohm, lighter than the track pair
 xholdn qp qn hold vss sg13_lv_nmos w=6u l=0.13u ng=3 ; loop gain above 1 with 800 ohm, lighter than the track pair
 
-* The clock devices are also the tail. Their gates are AC coupled and biased
-* from the divider's reference diode, so no tail device takes headroom at 1.08 V.
-* The latch edge moves with the threshold difference of the two, so they get
-* l = 0.2 um, past the steep part of the roll-off, and the area the clock
-* slope can still drive.
-xclockp track clkp vss vss sg13_lv_nmos w=12u l=0.2u ng=6 ; six times the reference diode
-xclockn hold clkn vss vss sg13_lv_nmos w=12u l=0.2u ng=6 ; six times the reference diode
+* The clock devices are also the tail, with no tail device to take headroom
+* at 1.08 V. The track device's threshold still sets when the latch starts
+* to track, so both have twice the first cut's area. Their rest current is
+* a compromise. At 8 uA a square the divider free-runs at ff_cold while 2flo
+* is stopped, and at 5 uA a square the gate fundamental at ss_hot and 2.5 GHz
+* falls to 0.96 V.
+xclockp track clkp vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 6.7 times the reference diode, 0.33 mA at rest
+xclockn hold clkn vss vss sg13_lv_nmos w=16u l=0.3u ng=8 ; 6.7 times the reference diode, 0.33 mA at rest
 
 .ends cml_latch
