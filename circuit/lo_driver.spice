@@ -51,24 +51,15 @@ xsecondp7 second first vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 xsecondp8 second first vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 * third stage, drives the switch gates through the coupling cap
-xthirdn1 drive second vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xthirdn2 drive second vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xthirdn3 drive second vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xthirdn4 drive second vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xthirdp1 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp2 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp3 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp4 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp5 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp6 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp7 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp8 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp9 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp10 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp11 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp12 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp13 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xthirdp14 drive second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xthirdn1 drive second vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xthirdn2 drive second vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xthirdp1 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp2 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp3 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp4 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp5 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp6 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xthirdp7 drive second vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 
 * switch gate coupling and bias
 xcouple drive gate cap_cmim w=31u l=31u ; 1.45 pF, about 90 % of the drive reaches the switch gates at tt
