@@ -20,9 +20,11 @@ xcouplep input pgate cap_cmim w=6.5u l=6.5u ; 65 fF, keeps the load on the divid
 xbiasn ngate nbias vss rppd w=0.5u l=40u b=0 ; 20 kohm
 xbiasp pgate pbias vss rppd w=0.5u l=40u b=0 ; 20 kohm
 
-* Every timing device is drawn as two-finger instances with a shared drain,
-* so each pair gets its own length draw without more drain area than one
-* device of the same finger count.
+* The timing devices are drawn as separate instances of two fingers with a
+* shared drain, so each pair gets its own length draw without more drain
+* area than one device of the same finger count. The third stage, whose
+* length terms are the smallest, uses four-finger instances to keep the
+* whole-circuit runs short.
 
 * first stage
 xfirstn1 first ngate vss vss sg13_lv_nmos w=2u l=0.13u ng=2

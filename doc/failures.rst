@@ -144,6 +144,21 @@ Four-stage drivers
 Switch gates lifted past 1.65 V after a stop of 2fLO
    With the first driver stage balanced at rest, its output sat at 0.44 to 0.65 V while 2fLO was stopped and every driver rested low (operating point of four drivers with their shared bias, at the locked and crossing corners, in a working folder). Each gate recentred at vgate with its driver low, and the first rising edge after the restart lifted it by a whole coupled swing. At ss, −40 °C and 1.32 V, vgate also fell from 1.17 V running to 0.93 V stopped, and the gates reached 2.1 V (a copy of the lo_restart deck that signoff wrote for that corner, with the driver nodes saved), 1.67 to 1.68 V above the switch channels (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` and the earlier clean-clone sign-off run). The first stage's pmos bias diode is now 0.7 µm wide where it was 1 µm, so that at rest the pmos is the stronger device and every driver output sits high at each locked and crossing corner, and at sf and fs at −40 °C (the same operating-point deck). A 0.5 µm diode rested high more firmly but its skew cut the gate fundamental at ss_hot and 2.5 GHz LO to 0.88 V (``signoff sim signoff/tinsel_iq.toml lo_phase --corner ss_hot --at flo=2.5e9 --samples 0``).
 
+Tailed latch dead at ss_cold
+   A CML latch with a differential clock pair over a tail source (24/0.2 µm pair, 36/0.5 µm tail) sat balanced at ss_cold and 2.5 GHz LO, with its tail at 0.08 V and the data pair's source at 0.14 V, so the tail was in triode and the hold pair could not regenerate. A wider hold pair and a clock bias 0.12 V above the tail diode made it divide (1.14 V of gate fundamental at ss_hot), but its budget was still 0.36° a latch, so the tail-less latch was kept.
+
+Wide clock pair that stopped dividing at ss
+   A 48/0.2 µm clock pair with a 16/0.13 µm track pair halved the clock term of the tailed latch, but at ss_hot and ss_cold the divider's outputs sat exactly balanced at 2.5 GHz LO, also after a kick on ip. The other latch's wider track gates and the clock pair's drains loaded the outputs, and the smaller clock at the gates left current in the hold pair, so the ring's gain per cycle fell below one. A 16/0.13 µm hold pair restored it, but that latch then kept oscillating while 2fLO was stopped (1.06 V peak to peak at tt), so it was not kept.
+
+Divider free-running with 2fLO stopped
+   The tail-less latch with its clock devices biased at 8 µA a square had the best budget (0.543°), but with 2fLO stopped the two latches formed a ring oscillator, about 100 crossings a driver in every stop at ff, −40 °C and 1.32 V. At 5 µA a square it rested but gave 0.96 V of gate fundamental at ss_hot. The clock devices now rest at 6.3 µA a square, where the divider winds down after a stop and gives 1.153 V at ss_hot.
+
+Differential first driver stage that lost the swing at ss
+   A tail-less NMOS pair on both divider outputs into a PMOS mirror gave the drivers 0.635° in the budget, most of it the pair's thresholds at the slow single-ended gate slope, and 0.97 to 1.01 V of gate fundamental at ss, because the divider gives the pair only about 0.27 V at ss_hot. The AC-coupled inverter stage was kept.
+
+Rest-high bias that sets the driver's first-stage term
+   Every driver must rest high while 2fLO is stopped, so the first stage's PMOS leads at rest, and the stage then switches above the middle of the divider's slow rising edge, where its NMOS threshold becomes time on one edge (0.469° of the drivers' 0.583°). A balanced bias cut that term to 0.04 to 0.09°, but the drivers then rested low at every corner.
+
 Model
 -----
 
