@@ -188,3 +188,49 @@ The first circuit was read against its own runs, and the revised plan against th
      - None in the rows, which take the higher of the two forms. ``make noise`` prints the estimate with the transistor factor beside them, and the datasheet gives all three factors at each corner.
      - model_noise and model_gain benches; ``make noise LO=0.9e9``
      - With the transistor factor the estimate rises from 1.076 to 1.088 nV/√Hz at 0.9 GHz and tt (``make noise LO=0.9e9``), and by under 1 % at ss_hot and 2.4 GHz, against the 6 nV/√Hz row.
+
+Review of the LO allowance and the modes
+----------------------------------------
+
+After every row but the LO phase was met, the plan gave the LO chain a current allowance of about 11 mA and added the divide-by-four path, the control block and the gain steps. These cases were found by reading the plan against the first design's measured figures. The runs named in the last column were made with ``signoff sim`` on signoff/tinsel_iq.toml or signoff/crossings.toml at the corners given, on the merged core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R15
+     - In ÷2 mode a powered clock multiplexer at the current of the first clock driver takes the IP to 36.4 mW, and its loads would add about 0.19° of sigma.
+     - blocks power and lo_phase
+     - The multiplexer is the level converter's last stage, a second input pair on the same loads and the same tail current, whose tail is off in ÷2 mode. The idle pair is already drawn into the chain, so the budget and the power row carry its load.
+     - lo_phase and power rows, which judge ÷2 mode; the per-stage budget in the LO phase note
+     - The idle pair adds 0.045° to the level converter's 0.137° of sigma. The chain draws 8.80 mA at tt and 2.4 GHz LO (lo_phase, ``--corner tt --at flo=2.4e9 --samples 0``), and the whole IP 31.34 mW (demod at tt). The prescaler and the ÷4 mode are not yet built.
+   * - R16
+     - A reset that holds lo_hold keeps the LO stopped for 100 to 200 ns at a 10 MHz control clock, past the 150 ns demod run, whose power then reads low and passes.
+     - blocks the typical, gain and power rows once the logic is in the run
+     - Reset forces ÷2 mode and the top gain step and leaves lo_hold low, so that the LO runs from the start of every run.
+     - demod rows with the control block in the top level; the mode-change bench
+     - Not yet built. The top level has no control block and no lo_hold yet.
+   * - R17
+     - A differential first driver stage copies the stopped divider, so one driver of each pair rests low and the gates overstress at the restart. An AC-coupled stage rests where its offset puts it.
+     - blocks the gate stress rows
+     - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, so the divider stops once in each of its two states, and once held low.
+     - gate_vgs row (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
+     - 1.298 V at ss and 1.181 V at ff, −40 °C, 1.32 V, against 1.65 V. With the first stages moved the ss case reads 1.443 V (NMOS lower, PMOS higher) and 1.253 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart.
+   * - R18
+     - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
+     - breaks CI's time budget
+     - The modes' rows use short benches where the physics allows, and each new bench states its CPU cost before it lands.
+     - CI CPU time in the README
+     - Not yet built for the modes. The redesigned LO chain itself makes each whole-circuit run slower: one demod run at tt took 192 s of CPU against 130 s with the first cut's chain, on a shared machine.
+   * - R19
+     - A change of gain[1:0] from 01 to 10 near a clock edge, with each bit synchronised alone, applies 00 or 11 for a cycle.
+     - degrades margin, seen by no row
+     - gain[1:0] is synchronised as one bus and applied only after it reads the same on two successive edges.
+     - the control block's Icarus bench
+     - Not yet built.
