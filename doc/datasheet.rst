@@ -166,7 +166,30 @@ The step also moves the TIA input common mode, by 3.96 mV, which then decays wit
 LO chain and switch gates
 -------------------------
 
-The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Three attempts of a new chain design are recorded in the design note LO quadrature phase over mismatch, with the per-stage budget that shows where the error comes from, and the first cut of the chain stands.
+The LO chain is a level converter, a CML divide-by-two and four drivers. The level converter's first stage takes the rail-to-rail 2fLO into a 1 kΩ CML pair, and its last stage is a two-input multiplexer on 250 Ω loads at 2.3 mA, whose second input pair is idle in ÷2 mode and carries the divide-by-four path later. Each latch of the divider is tail-less, with clock devices of 16/0.3 µm that are also its tails, AC-coupled and biased above threshold. Each driver has an AC-coupled first stage whose NMOS and PMOS gates are biased apart, so that it switches at ss_cold, where the two thresholds add up to more than vdd, and rests high while 2fLO is stopped, then two inverters and the MIM coupling to the switch gates. The drivers' devices are drawn as separate two- and four-finger instances, so that each carries its own gate-length error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Current at tt, 2.4 GHz LO
+     - Sigma of the LO phase (°)
+   * - level converter
+     - 2.94 mA
+     - 0.137
+   * - divider
+     - 1.73 mA
+     - 0.61
+   * - four drivers with their bias
+     - 4.18 mA
+     - 0.60
+   * - chain
+     - 8.85 mA
+     - 0.86 (the 30 samples: 0.867)
+
+The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``). The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
+
+The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.19° and a sigma of 0.867°, so −2.79° at mean − 3 sigma against ±2° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
 
 .. image:: curves/lo_phase_mismatch.png
    :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
@@ -188,11 +211,11 @@ Supply current of each block at tt and 2.4 GHz LO, averaged over the last 100 ns
    * - op-amps, I and Q
      - 3.623 mA each
    * - level converter
-     - 2.596 mA
+     - 2.936 mA
    * - divider
-     - 1.725 mA
+     - 1.730 mA
    * - LO drivers, four
-     - 0.939 mA each
+     - 1.044 mA each
    * - bias
      - 0.688 mA
    * - replica
@@ -204,7 +227,7 @@ Supply current of each block at tt and 2.4 GHz LO, averaged over the last 100 ns
    * - host reference at ibias
      - 0.050 mA
    * - total
-     - 25.349 mA, 30.42 mW
+     - 26.118 mA, 31.34 mW
 
 Area
 ----
