@@ -221,7 +221,7 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - blocks the gate stress rows
      - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, so the divider stops once in each of its two states, and once held low.
      - gate_vgs row (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
-     - 1.298 V at ss and 1.181 V at ff, −40 °C, 1.32 V, against 1.65 V. With the first stages moved the ss case reads 1.443 V (NMOS lower, PMOS higher) and 1.253 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart.
+     - 1.298 V at ss, −40 °C, 1.32 V against 1.65 V (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv``). With the first stages moved the same case reads 1.444 V (NMOS threshold lower, PMOS higher) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The ff case is in the crossings table of the datasheet.
    * - R18
      - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
      - breaks CI's time budget

@@ -1,7 +1,7 @@
 LO quadrature phase over mismatch
 =================================
 
-The lo_phase row holds the LO quadrature phase error at the switch gates to ±2° at 3 sigma of mismatch, over 30 fixed-seed samples at the typical corner and 2.4 GHz LO. It is not met. The attempts so far are recorded here with the figure that each gave. A figure given as mean ± 3 sigma is the form that the sign-off prints.
+The lo_phase row holds the LO quadrature phase error at the switch gates to ±2° at 3 sigma of mismatch, over 30 fixed-seed samples at the typical corner and 2.4 GHz LO. It is not met. The attempts on the first design are recorded first, then the redesign within the LO chain's allowance of 11 mA, each with the figure that it gave. A figure given as mean ± 3 sigma is the form that the sign-off prints.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,148 @@ After these attempts the first cut's driver bias changed so that every driver re
 A duty error of the clock into the divider does not turn into I/Q phase error by the rule of 180° times the duty error on this divider. One sigma of threshold on a first-stage pair device of the level converter moved the duty at the clock gates by 0.033 % and the phase by 0.012°, against the 0.06° that the rule gives, while one sigma of a second-stage load moved the duty by 0.01 % and the phase by 0.11°. The clock devices switch on their own single-ended gate voltages, not at the differential crossing that the duty measure uses, so the level converter's duty figure does not bound its share of the phase error.
 
 The level converter's duty at the clock gates reads 49.93 % nominal and 0.089 % of sigma on the first cut, about 0.34 % at 3 sigma with the offset, against its budget of 0.25 %. One attempt took the first-stage pairs from 4/0.13 µm to 8/0.26 µm, four times the area. It read 49.92 % nominal and 0.073 % of sigma, about 0.30 % at 3 sigma, with the LO phase unchanged (sigma 1.23°, −4.40° at mean − 3 sigma), over the 30 samples of ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 6`` on a working copy. It was not kept, and the duty item stays on the pending list.
+
+Redesign within 11 mA
+---------------------
+
+The chain may draw up to about 11 mA at tt and 2.4 GHz LO, and its topology is free within its blocks. Its attempts are counted anew from here. The per-stage terms now come from ``tinsel_iq/lo_budget.py`` (``make lo-budget``), which writes the lo_phase deck of a nominal ``signoff sim`` run once for each device with that device alone moved, through copies of its parent subcircuits. A MOS device is moved by 2 sigma of the kit's own threshold, current factor and length mismatch (read from sg13g2_moslv_mismatch.lib), and an rppd by 2 sigma of its sheet resistance through the model's own mismatch switch. Half the change in phase_err_deg is the device's term. The terms are summed in quadrature, the two sides of a pair as one stage, and one driver (xdriverip) stands for all four with a weight of 4. Delays, slopes and currents along the edge path of loip come from ``tinsel_iq/lo_stages.py``, which reruns the same deck with the path's nodes saved and measures each node's crossings at the middle of its own swing over the last four LO periods.
+
+On the first cut as it stands (drivers resting high, merged core) the tool gives 1.245° of sigma: level converter 0.135°, divider 0.67° (0.45° from each latch's clock devices) and drivers 1.04° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 0``, then ``python3 -m tinsel_iq.lo_budget`` on that run with its default devices). That is within 4 % of the 1.29° of the budget above and of the 1.21° of its 30 samples.
+
+Variants
+~~~~~~~~
+
+Each block was redesigned in its own working tree against the first cut of the others, and judged by the budget at tt before any samples were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Variant
+     - Budget at tt, 2.4 GHz LO
+     - Other figures
+   * - driver
+     - pseudo-differential first stage (a tail-less NMOS pair on both divider outputs into a PMOS mirror), two inverters with L = 0.2 µm PMOS as finger pairs
+     - 0.635° for the four drivers, 0.50° of it the first-stage pair's thresholds
+     - 0.966 V of gate fundamental at ss_cold and 1.009 V at ss_hot (2.5 GHz LO), so not kept
+   * - driver
+     - the same with a tailed first-stage pair and a skewed gate bias
+     - about 0.67°, with the tail in triode and 0.39° from the mirror's length errors
+     - not kept
+   * - driver
+     - three AC-coupled inverter stages as before, every device written as two-finger instances (each with its own length draw and no more drain area than one device of the same finger count), the first-stage PMOS at L = 0.2 µm, a harder first-stage bias and a second stage that leans to its NMOS
+     - 0.583°: first stage 0.469°, second 0.314°, third 0.148°
+     - 1.153 V at ss_hot and 1.187 V at ss_cold (2.5 GHz LO), 4.21 mA for the four drivers, rests high at every corner and crossing
+   * - divider
+     - tailed CML latch with a differential clock pair (24/0.2 µm) over a tail source
+     - 0.36° a latch (clock 0.24°, tail 0.18°, track 0.17°), after a wider hold pair and a 0.12 V clock bias shift
+     - dead at ss_cold before that change (the latch sat balanced with its tail at 0.08 V)
+   * - divider
+     - the tailed latch with a 48/0.2 µm clock pair and a 16/0.13 µm track pair
+     - 0.24° for one latch (clock 0.20°, track 0.14°), from the clock and track devices of one latch
+     - stops dividing at 2.5 GHz LO at ss_hot and ss_cold, also with a 1.35 mA tail or a 0.2 V higher clock bias, so not kept
+   * - divider
+     - tail-less latch with 16/0.3 µm clock devices biased above threshold at 8 µA a square
+     - 0.543°, level converter 0.097°
+     - the divider free-runs while 2fLO is stopped (about 100 crossings a driver at ff, −40 °C, 1.32 V), so not kept
+   * - divider
+     - the same at 6.3 µA a square, and the level converter's last stage as a two-input multiplexer
+     - 0.607° (0.412° from each latch's clock devices, 0.388° of it the track clock device's threshold), level converter 0.137°
+     - 1.153 V at ss_hot, winds down after a stop, 4.64 mA for the level converter and divider
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Run
+     - Result at tt
+   * - 1
+     - the drivers as separate two-finger instances with a harder first-stage bias (the third driver variant above), behind the first cut's level converter and divider
+     - ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 2``
+     - sigma 0.964°, mean about −0.52°, mean − 3 sigma −3.41°; 8.50 mA; 1.153 V of gate fundamental at ss_hot and 2.5 GHz LO
+   * - 2
+     - attempt 1 with the new level converter (the multiplexer stage) and the tail-less latch at 6.3 µA a square
+     - ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30 -j 5``, and ``--corner C --at flo=2.5e9 --samples 0 -j 1`` at each corner
+     - sigma 0.941°, mean +0.023°, mean + 3 sigma +2.85°; nominal −0.027°, 8.87 mA; 1.363, 1.182, 1.156 and 1.499 V of gate fundamental at tt, ss_cold, ss_hot and ff_hot. With the third driver stage as seven PMOS and two NMOS four-finger instances in place of fourteen and four two-finger ones, which a demod run needs to stay near its CPU time, the same samples read sigma 0.867°, mean −0.187°, mean − 3 sigma −2.79° (best figure), and 1.188, 1.163 and 1.500 V at ss_cold, ss_hot and ff_hot. This form is kept.
+   * - 3
+     - attempt 2 with the remaining current spent on the clock: the level converter's first stage at 1 mA into 500 Ω and its last stage at 3.6 mA into 167 Ω with 24/0.13 µm pairs (the idle pair alike); beside it, the drivers with a balanced first stage whose rest state a keeper sets only when the input is static
+     - nominal run at tt and 2.4 GHz LO, ``python3 -m tinsel_iq.lo_budget`` on the clock devices of one latch, and the gate fundamental at ss_hot and 2.5 GHz LO
+     - 10.68 mA. The clock devices of one latch read 0.361° against 0.412°, so the divider would fall from 0.61° to about 0.54° and the chain to about 0.82°, still above the 0.66° that the row allows with no nominal error. The keeper driver's first stage read 0.415°, about 0.54° for the drivers, and its gate fundamental at ss_hot fell to 0.898 V. No samples were run, and neither change was kept.
+
+Per-stage budget of the new chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain in the circuit files is the level converter with its last stage as the multiplexer of the divide-by-four path, the tail-less latch with larger clock devices biased above threshold, and the AC-coupled three-stage driver whose devices are separate instances. It draws 8.80 mA at tt and 2.4 GHz LO (2.88 mA in the level converter, 1.71 mA in the divider, about 4.2 mA in the four drivers and their bias), and its nominal error is −0.027°. Delays, slopes and currents are from ``python3 -m tinsel_iq.lo_stages`` on the nominal run ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 0``. The level converter and divider terms come from the budget of those two blocks with the first cut's drivers as their load, and the driver terms from the budget of the new drivers behind the first cut's divider, each on its own nominal run. The third stage's terms are from one instance of each group moved on the chain itself, scaled by the square root of the instance count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Delay (ps)
+     - Input slope (mV/ps)
+     - Current (mA)
+     - Stage sigma (°)
+   * - level converter stage 1 (pairs 8/0.13 µm, 1 kΩ loads)
+     - 16.8
+     - 94.6 differential
+     - 0.58
+     - 0.02
+   * - level converter stage 2, the multiplexer (pairs 16/0.13 µm, 250 Ω loads, second pair idle)
+     - 27.0
+     - 30.7 differential
+     - 2.30
+     - 0.135 (the idle pair 0.045)
+   * - clock coupling to the latch clock gates
+     - −0.9
+     - 14.0 differential
+     - 0
+     - 0
+   * - latch clock devices (16/0.3 µm, both latches)
+     - 54.2 to the latch output
+     - 11.9 differential
+     - 1.71 for both latches
+     - 0.583
+   * - latch track and hold pairs and 800 Ω loads (both latches)
+     - in the line above
+     - 11.8 differential at the outputs
+     - in the line above
+     - 0.171
+   * - driver stage 1 (NMOS 2 × 2/0.13 µm, PMOS 5 × 0.8/0.2 µm)
+     - 40.9 rising, 46.2 falling
+     - 7.1 falling, 5.0 rising, single-ended
+     - 0.26 each
+     - 0.469
+   * - driver stage 2 (NMOS 3 × 3/0.13 µm, PMOS 8 × 1.5/0.13 µm)
+     - 53.2 falling, 48.1 rising
+     - 12.0 rising, 11.8 falling
+     - 0.28 each
+     - 0.314
+   * - driver stage 3 (NMOS 2 × 8/0.13 µm, PMOS 7 × 4/0.13 µm)
+     - 34.9 rising, 36.7 falling
+     - 17.6 falling, 18.9 rising
+     - 0.46 each
+     - 0.189
+   * - coupling to the switch gates, bias legs
+     - −0.5
+     - 28 to 31
+     - 0.2 for the four bias legs
+     - 0.01
+
+The sum in quadrature is 0.86° of sigma: the level converter 0.137° (target 0.16°), the divider 0.61° (target 0.25°) and the four drivers 0.60° (target 0.35°). The 30 samples read 0.867°. The level converter's share is met in degrees, with the idle multiplexer pair in it, and its duty at the clock gates over the same samples reads 49.99 % with 0.071 % of sigma, 0.22 % at 3 sigma.
+
+At the band edges (``make lo-band``, 30 samples at tt) the kept chain reads a mean of −0.05° and a sigma of 0.228° at 0.7 GHz LO, so −0.73° and +0.64° at mean ∓ 3 sigma, and a mean of −0.20° and a sigma of 0.897° at 2.5 GHz LO, so −2.89°. The error grows with the LO frequency because each term is a time error. With a 0.7 GHz clock (0.35 GHz LO, the lowest of the divide-by-four path) the gate fundamental is 1.387 V at tt and 1.254 V at ss_cold, so every coupling in the chain passes it.
+
+What the row still needs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three attempts of the redesign leave the row missed, and the kept chain reads −2.79° with 0.867° of sigma. It stays in the pending list with that figure. The budget accounts for the rest in two places.
+
+The divider gives 0.61°. In each tail-less latch the track clock device is still the latch's tail, and its threshold sets when the latch starts to track (0.39° a latch at 1 sigma, six times the hold clock device's). Twice the first cut's clock device area at L = 0.3 µm took only 0.45° down to 0.41° a latch, because the added gate load slowed the clock at the gates from 15.3 to 11.9 mV/ps. A tailed latch with a differential clock pair puts the edge on the pair's offset and reached 0.29° a latch with a 48/0.2 µm pair, but a latch of that size either stops dividing at ss with a 5 GHz clock or, with a hold pair wide enough to divide there, oscillates by itself while 2fLO is stopped. 1.9 mA more in the level converter bought 12 % on the clock term.
+
+The drivers give 0.60°, of which 0.47° is the first stage's NMOS threshold. The rest-high bias makes the first stage switch above the middle of the divider's slow rising edge (5.0 mV/ps), and the rest margin and that lean are the same quantity in a DC-coupled chain. Only a circuit that acts when the input is static, without loading the first stage's output while it runs, can separate them.
+
+Closing the row needs the divider's clock term and the driver's first stage each cut by about half. For the divider that is a latch whose clock pair steers a real tail current with a steep clock and still rests when 2fLO stops; for the drivers it is a rest keeper that is off and unloaded while the LO runs. Both need current that the 11 mA no longer has (the chain draws 8.85 mA and the third attempt's clock stage alone took it to 10.7 mA). The Gm is the fallback that the plan names: about 30 % less Gm current would free about 2.5 mA, at the cost of drawing the core again.
