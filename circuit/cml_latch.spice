@@ -9,8 +9,8 @@ xtrackp qn dp track vss sg13_lv_nmos w=10u l=0.13u ng=5 ; fully steered by the l
 xtrackn qp dn track vss sg13_lv_nmos w=10u l=0.13u ng=5 ; fully steered by the latch swing
 
 * hold pair
-xholdp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=3 ; loop gain above 1 with 800 ohm, lighter than the track pair
-xholdn qp qn hold vss sg13_lv_nmos w=6u l=0.13u ng=3 ; loop gain above 1 with 800 ohm, lighter than the track pair
+xholdp qn qp hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ; holds at 0.9 GHz LO at ss, 85 C, 1.08 V with bcs loads
+xholdn qp qn hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ; holds at 0.9 GHz LO at ss, 85 C, 1.08 V with bcs loads
 
 * The clock devices are also the tail, with no tail device to take headroom
 * at 1.08 V. The track device's threshold still sets when the latch starts
