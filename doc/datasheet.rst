@@ -185,11 +185,11 @@ The LO chain is a level converter, a CML divide-by-two and four drivers. The lev
      - 0.60
    * - chain
      - 8.85 mA
-     - 0.86 (the 30 samples: 0.867)
+     - 0.86 (the 30 samples: 0.870)
 
 The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``). The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
 
-The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.19° and a sigma of 0.867°, so −2.79° at mean − 3 sigma against ±2° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
+The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma against ±2° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
 
 .. image:: curves/lo_phase_mismatch.png
    :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
@@ -266,4 +266,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−2.79° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The divide-by-four path, the control block and the gain steps are not yet built.
+The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). With 2fLO stopped at ff, −40 °C and 1.32 V the divider does not come to rest but keeps oscillating, so the drivers keep switching until 2fLO returns; this stands in ``signoff/pending`` too. The divide-by-four path, the control block and the gain steps are not yet built.

@@ -153,6 +153,9 @@ Wide clock pair that stopped dividing at ss
 Divider free-running with 2fLO stopped
    The tail-less latch with its clock devices biased at 8 µA a square had the best budget (0.543°), but with 2fLO stopped the two latches formed a ring oscillator, about 100 crossings a driver in every stop at ff, −40 °C and 1.32 V. At 5 µA a square it rested but gave 0.96 V of gate fundamental at ss_hot. The clock devices now rest at 6.3 µA a square, where the divider winds down after a stop and gives 1.153 V at ss_hot.
 
+Divider balanced at ss, 85 °C and 1.08 V with bcs loads
+   The first clean-clone run of the sign-off with the redesigned chain failed the gain row at that crossing and 0.9 GHz LO with −79.5 dB. The divider's outputs sat balanced (0.000 V differential), because the bcs resistors lower the 800 Ω loads and with them the hold pair's loop gain, and with the slower 1.8 GHz clock each latch lost its state during hold. The corner's lo_phase deck with bcs passives read 9 nV of gate fundamental. The hold pair went from 6/0.13 µm to 8/0.13 µm, which gives 1.221 V there, 0.934 V at 2.4 GHz LO against 0.466 V, and 1.170 V at ss_hot and 2.5 GHz LO.
+
 Differential first driver stage that lost the swing at ss
    A tail-less NMOS pair on both divider outputs into a PMOS mirror gave the drivers 0.635° in the budget, most of it the pair's thresholds at the slow single-ended gate slope, and 0.97 to 1.01 V of gate fundamental at ss, because the divider gives the pair only about 0.27 V at ss_hot. The AC-coupled inverter stage was kept.
 
