@@ -305,7 +305,7 @@ The chain in the circuit files is the level converter with its last stage as the
 
 The sum in quadrature is 0.86° of sigma: the level converter 0.137° (target 0.16°), the divider 0.61° (target 0.25°) and the four drivers 0.60° (target 0.35°). The 30 samples read 0.867°. The level converter's share is met in degrees, with the idle multiplexer pair in it, and its duty at the clock gates over the same samples reads 49.99 % with 0.071 % of sigma, 0.22 % at 3 sigma.
 
-The first clean-clone sign-off of this chain lost the divider at ss, 85 °C and 1.08 V with bcs loads at 0.9 GHz LO (Design failures), and the latch hold pairs went from 6/0.13 µm to 8/0.13 µm. The 30 samples of the circuit as it now stands read a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma, with a nominal error of −0.027° and 8.84 mA, and the gate fundamental at 2.5 GHz LO is 1.193 V at ss_cold, 1.170 V at ss_hot and 1.499 V at ff_hot. With the wider hold pair the divider keeps oscillating while 2fLO is stopped at ff, −40 °C and 1.32 V (0.71 V peak to peak between its outputs), which is listed as pending. The stage figures above are from the 6/0.13 µm hold pair, whose terms were 0.054° a latch.
+The first clean-clone sign-off of this chain lost the divider at ss, 85 °C and 1.08 V with bcs loads at 0.9 GHz LO (Design failures), and the latch hold pairs went from 6/0.13 µm to 8/0.13 µm. The 30 samples of the circuit as it now stands read a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma, with a nominal error of −0.027° and 8.84 mA, and the gate fundamental at 2.5 GHz LO is 1.193 V at ss_cold, 1.170 V at ss_hot and 1.499 V at ff_hot. While 2fLO is stopped at ff, −40 °C and 1.32 V the divider keeps switching, with 0.71 V peak to peak between its outputs from 5 ns after a stop to the restart, and 0.44 V with the 6/0.13 µm hold pair. This is listed as pending. The stage figures above are from the 6/0.13 µm hold pair, whose terms were 0.054° a latch.
 
 At the band edges (``make lo-band``, 30 samples at tt) the kept chain reads a mean of −0.05° and a sigma of 0.228° at 0.7 GHz LO, so −0.73° and +0.64° at mean ∓ 3 sigma, and a mean of −0.20° and a sigma of 0.897° at 2.5 GHz LO, so −2.89°. The error grows with the LO frequency because each term is a time error. With a 0.7 GHz clock (0.35 GHz LO, the lowest of the divide-by-four path) the gate fundamental is 1.387 V at tt and 1.254 V at ss_cold, so every coupling in the chain passes it.
 
