@@ -26,39 +26,41 @@ With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted ch
 
 ## Results
 
-Every figure below comes from the release run of 2026-12-23 (`make release`, which ran `signoff run --release` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml, on commit "Add make release and take the datasheet off the pending list"). The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. "Model" is an estimate of the Python model from .noise block runs on the merged core. The datasheet (doc/datasheet.rst) holds every row at every corner and crossing, with the main curves.
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-24 (`make test`, which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml, on commit "Wider latch hold pair, so the divider holds at 0.9 GHz LO at ss, 85 C, 1.08 V with bcs loads"). The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. "Model" is an estimate of the Python model from .noise block runs on the merged core. The datasheet (doc/datasheet.rst) holds every row at every corner and crossing, with the main curves.
 
 | Figure | tt | Worst | Limit | Bench | Netlist |
 |---|---|---|---|---|---|
-| conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 33.9 dB | 31.9 dB (ss_hot) | at least 28 dB | demod | merged |
-| conversion gain, 0.9 GHz LO | 34.4 dB | 32.7 dB (ss_hot) | at least 28 dB | demod | merged |
-| input noise at 5 MHz IF, 2.4 GHz LO, DSB, without the source | 1.12 nV/√Hz | 1.50 nV/√Hz (ss_hot) | at most 6 nV/√Hz | model_noise | model |
-| flicker corner, 2.4 GHz LO | 34.9 kHz | 40.8 kHz (ss_hot) | at most 100 kHz | model_noise | model |
-| model gain against the transistors, 2.4 GHz LO | 0.29 dB | 0.73 dB (ss_hot) | at most 1 dB | model_gain | model, merged |
-| I/Q gain imbalance, 2.4 GHz LO | −0.003 dB | −0.071 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
-| the same at 3 sigma of mismatch, held-phase .ac estimate | | 0.171 dB | at most 0.2 dB (stretch) | iq_balance | merged |
-| supply power, 2.4 GHz LO | 30.4 mW | | at most 35 mW (tt) | demod | merged |
-| largest signed switch DC current, share of the Gm branch | 0.21 % | 0.30 % (ss_cold) | at most 5 % | switch_dc | merged |
-| the same at 3 sigma of mismatch | | 1.10 % | at most 5 % | switch_dc | merged |
-| LO quadrature phase error at 3 sigma of mismatch | | −4.33° | within ±2° (not met) | lo_phase | merged |
-| fundamental of the differential gate voltage, 2.5 GHz LO | 1.35 V | 1.15 V (ss_hot) | at least 1.1 V | lo_phase | merged |
+| conversion gain, 10 MHz IF, lower of I and Q, 2.4 GHz LO | 34.0 dB | 32.0 dB (ss_hot) | at least 28 dB | demod | merged |
+| conversion gain, 0.9 GHz LO | 34.4 dB | 32.6 dB (ss_hot) | at least 28 dB | demod | merged |
+| input noise at 5 MHz IF, 2.4 GHz LO, DSB, without the source | 1.11 nV/√Hz | 1.51 nV/√Hz (ss_hot) | at most 6 nV/√Hz | model_noise | model |
+| flicker corner, 2.4 GHz LO | 34.1 kHz | 40.3 kHz (ss_hot) | at most 100 kHz | model_noise | model |
+| model gain against the transistors, 2.4 GHz LO | 0.22 dB | 0.61 dB (ss_cold) | at most 1 dB | model_gain | model, merged |
+| I/Q gain imbalance, 2.4 GHz LO | −0.014 dB | −0.082 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
+| the same at 3 sigma of mismatch, held-phase .ac estimate | | 0.194 dB | at most 0.2 dB (stretch) | iq_balance | merged |
+| supply power, 2.4 GHz LO | 31.4 mW | | at most 35 mW (tt) | demod | merged |
+| largest signed switch DC current, share of the Gm branch | 0.24 % | 0.33 % (ss_cold) | at most 5 % | switch_dc | merged |
+| the same at 3 sigma of mismatch | | 1.03 % | at most 5 % | switch_dc | merged |
+| LO quadrature phase error at 3 sigma of mismatch | | −2.81° | within ±2° (not met) | lo_phase | merged |
+| fundamental of the differential gate voltage, 2.5 GHz LO | 1.36 V | 1.17 V (ss_hot) | at least 1.1 V | lo_phase | merged |
 | TIA differential loop phase margin | 66.8° | 63.4° (ff_hot) | at least 55° | tia_loop | merged |
 | TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop | merged |
-| Gm common-mode loop phase margin | 69.7° | 69.7° (tt) | at least 55° | gm_loop | merged |
-| Cpar, total capacitance of one Gm output node | 294.1 fF | 300.0 fF (ss_hot) | at most 300 fF | core (core configuration) | Magic |
-| the same on the merged netlist | 294.0 fF | 299.96 fF (ss_hot) | at most 300 fF | core | merged |
-| Gm output CM with the LO stopped, from vcm | 3.2 mV | 7.7 mV (ss_cold) | at most 50 mV | core | merged |
-| power-up settling of the Gm and TIA CMs | 378 ns | 530 ns (ss_hot) | at most 1000 ns | powerup | merged |
+| Gm common-mode loop phase margin | 69.8° | 69.8° (tt) | at least 55° | gm_loop | merged |
+| Cpar, total capacitance of one Gm output node | 285.7 fF | 291.6 fF (ss_hot) | at most 300 fF | core (core configuration) | Magic |
+| the same on the merged netlist | 285.6 fF | 291.6 fF (ss_hot) | at most 300 fF | core | merged |
+| Gm output CM with the LO stopped, from vcm | 3.3 mV | 7.8 mV (ss_cold) | at most 50 mV | core | merged |
+| power-up settling of the Gm and TIA CMs | 378 ns | 534 ns (ss_hot) | at most 1000 ns | powerup | merged |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp | schematic |
 
-Cpar is met with 0.04 fF to spare at ss_hot. Most of it is the capacitance of the Gm and switch devices, since the extracted wiring capacitors on each Gm output sum to 13.7 to 14.3 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 29.8 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.22 %, and the phase margins at least 65.3° (DM), 61.1° (CM) and 64.6° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.552 V at ss, −40 °C and 1.32 V, and 1.476 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
+Cpar is met with 8.4 fF to spare at ss_hot, since the Gm's PMOS cascode is 130 µm wide. Most of it is the capacitance of the Gm and switch devices, and the extracted wiring capacitors on each Gm output sum to about 14 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 30.6 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.25 %, and the phase margins at least 65.5° (DM), 61.2° (CM) and 64.7° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.300 V at ss, −40 °C and 1.32 V, and 1.202 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
-The noise rows take the higher of the model's two forms of the op-amp factor, the first-order 2π·fLO·Cpar/gm + 1/(gm·Rf) and the fuller (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), which is the fuller at every corner. A transistor run with a tone in series with one op-amp input gives a factor up to 3 % above the fuller form at 2.4 GHz LO and 13 % above it at 0.9 GHz (datasheet, Input noise).
+The noise rows take the higher of the model's two forms of the op-amp factor, the first-order 2π·fLO·Cpar/gm + 1/(gm·Rf) and the fuller (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), which is the fuller at every corner. A transistor run with a tone in series with one op-amp input gave a factor up to 3 % above the fuller form at 2.4 GHz LO and 13 % above it at 0.9 GHz on the first LO chain (datasheet, Input noise).
 
-The release run's verdicts are SIGNOFF PASS for the core and the crossings and SIGNOFF FAIL for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch. That row is not met after three attempts of a new chain design, and the level converter's duty is over its budget. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
+The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold). The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
 
-CI (`.ci/run`, which runs `make test`) passed on a clean clone pinned to two cores (`taskset -c 0,1`), as a 2-core machine runs it, on commit "One command line for the post steps and one printer of figures; name the release run beside the datasheet's figures": pytest 165 passed, SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for signoff/tinsel_iq.toml with 17 of 18 rows met and the LO phase row pending. It took 54.7 minutes and 106 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows.
+The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain, and the divider does not come to rest while 2fLO is stopped at ff, −40 °C and 1.32 V. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
+
+CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
