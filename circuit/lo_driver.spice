@@ -11,10 +11,10 @@ xdiodep pbias pbias vdd vdd sg13_lv_pmos w=0.2u l=0.2u ng=1 ; 1/20 of the first 
 * and a self-biased inverter would rest below both. The bias nets are shared
 * by all four drivers, so that a diode's offset moves every phase alike.
 * With the input at rest the pmos is the stronger device, so every
-* driver output sits high while 2flo is stopped and at power-up. A larger
-* pmos lead makes the first stage switch higher on the slow rising edge of
-* the divider output and raises the nmos threshold term, so the lead is kept
-* to what rests the first stage above 0.58 V at every corner.
+* driver output sits high while 2flo is stopped and at power-up. A stronger
+* pmos makes the first stage switch higher on the slow rising edge of the
+* divider output and raises the nmos threshold term, so the pmos is only as
+* strong as rests the first stage above 0.58 V at every corner.
 xcouplen input ngate cap_cmim w=6u l=6u ; 55 fF, keeps the load on the divider at the earlier driver's
 xcouplep input pgate cap_cmim w=6.5u l=6.5u ; 65 fF, keeps the load on the divider at the earlier driver's
 xbiasn ngate nbias vss rppd w=0.5u l=40u b=0 ; 20 kohm
