@@ -51,12 +51,15 @@ supply: deps core-netlist
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt --at flo=2.4e9 --samples 0 --out build/signoff/supply
 
 # lo_phase over 30 samples at both band edges, and the gate fundamental at the lowest LO of the
-# divide-by-four path, recorded outside CI; a missed lo_phase row is printed and does not stop the rest
+# divide-by-four path, recorded outside CI; a missed lo_phase row still lets the low-LO runs go
+# on, and the target then exits with its status
 lo-band: deps core-netlist
-	-$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=0.7e9,2.5e9 --samples 30 -j $(JOBS) --out $(RUNS)/lo_band
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=0.7e9,2.5e9 --samples 30 -j $(JOBS) --out $(RUNS)/lo_band || status=$$?; \
 	for corner in tt ss_cold; do \
 		$(SIGNOFF) sim $(CONFIG) lo_phase --corner $$corner --at flo=0.35e9 --samples 0 -j 1 --out $(RUNS)/lo_low_$$corner || exit 1; \
-	done
+	done; \
+	exit $$status
 
 # per-stage sigma of the LO phase from one-device perturbation runs at tt and 2.4 GHz LO
 lo-budget: deps core-netlist

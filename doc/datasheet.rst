@@ -187,7 +187,7 @@ The LO chain is a level converter, a CML divide-by-two and four drivers. The lev
      - 8.85 mA
      - 0.86 (the 30 samples: 0.870)
 
-The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``). The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
+The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``) on the latch with its earlier 6/0.13 µm hold pair, and the 30 samples are those of the CI run. The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
 
 The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma against ±2° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
 

@@ -209,7 +209,7 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - blocks power and lo_phase
      - The multiplexer is the level converter's last stage, a second input pair on the same loads and the same tail current, whose tail is off in ÷2 mode. The idle pair is already drawn into the chain, so the budget and the power row carry its load.
      - lo_phase and power rows, which judge ÷2 mode; the per-stage budget in the LO phase note
-     - The idle pair adds 0.045° to the level converter's 0.137° of sigma. The chain draws 8.80 mA at tt and 2.4 GHz LO (lo_phase, ``--corner tt --at flo=2.4e9 --samples 0``), and the whole IP 31.34 mW (demod at tt). The prescaler and the ÷4 mode are not yet built.
+     - The idle pair adds 0.045° to the level converter's 0.137° of sigma. The chain draws 8.80 mA at tt and 2.4 GHz LO (lo_phase, ``--corner tt --at flo=2.4e9 --samples 0``, before the hold pair was widened), and the whole IP 31.39 mW in the power row of the clean-clone CI run named in the README. The prescaler and the ÷4 mode are not yet built.
    * - R16
      - A reset that holds lo_hold keeps the LO stopped for 100 to 200 ns at a 10 MHz control clock, past the 150 ns demod run, whose power then reads low and passes.
      - blocks the typical, gain and power rows once the logic is in the run
@@ -221,7 +221,7 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - blocks the gate stress rows
      - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, so the divider stops once in each of its two states, and once held low.
      - gate_vgs row (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
-     - 1.298 V at ss, −40 °C, 1.32 V against 1.65 V (``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv``). With the first stages moved the same case reads 1.444 V (NMOS threshold lower, PMOS higher) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The ff case is in the crossings table of the datasheet.
+     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair.
    * - R18
      - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
      - breaks CI's time budget

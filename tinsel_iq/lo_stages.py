@@ -108,7 +108,11 @@ def device_model(lines, path):
 
 
 def device_current(path, model):
-    """The drain current vector of a kit MOS device at path in a schematic netlist."""
+    """The drain current vector of a kit MOS device at path in a schematic netlist.
+
+    Extraction renames devices, so a path inside the extracted core has no such vector, and
+    ngspice's error then fails the run rather than giving a zero.
+    """
     return f"@n.{path}.n{model}[ids]"
 
 
