@@ -94,7 +94,7 @@ rtqn bbqn vcm 2.2k
 .options method=gear reltol=1e-4
 .tran 5p {tstop}
 .save v(loip) v(loin) v(loqp) v(loqn) v(xcore.gmip) v(xcore.gmin) v(xcore.gmqp) v(xcore.gmqn)
-.save v(bbip) v(bbin) v(bbqp) v(bbqn)
+.save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ip) v(in)
 
 * gate minus the lower channel end of each switch
 .meas tran vgs_ip_p max par('v(loip) - min(v(xcore.gmip), v(bbip))')
@@ -113,4 +113,18 @@ rtqn bbqn vcm 2.2k
 .meas tran swing_ip pp v(loip) from={run1 - 2n} to={run1}
 .meas tran swing_qp pp v(loqp) from={run1 - 2n} to={run1}
 .meas tran swing_v param='min(swing_ip, swing_qp)'
+
+* what the chain does while 2fLO is stopped, over the last 5 ns of each stop:
+* the divider's I output and the I and Q gates, peak to peak (figures, no row)
+.meas tran rest_div_a pp par('v(ip) - v(in)') from={tstarta - 5n} to={tstarta}
+.meas tran rest_div_b pp par('v(ip) - v(in)') from={tstartb - 5n} to={tstartb}
+.meas tran rest_div_c pp par('v(ip) - v(in)') from={tstartc - 5n} to={tstartc}
+.meas tran rest_div_v param='max(max(rest_div_a, rest_div_b), rest_div_c)'
+.meas tran rest_ip_a pp v(loip) from={tstarta - 5n} to={tstarta}
+.meas tran rest_ip_b pp v(loip) from={tstartb - 5n} to={tstartb}
+.meas tran rest_ip_c pp v(loip) from={tstartc - 5n} to={tstartc}
+.meas tran rest_qp_a pp v(loqp) from={tstarta - 5n} to={tstarta}
+.meas tran rest_qp_b pp v(loqp) from={tstartb - 5n} to={tstartb}
+.meas tran rest_qp_c pp v(loqp) from={tstartc - 5n} to={tstartc}
+.meas tran rest_gate_v param='max(max(max(rest_ip_a, rest_ip_b), rest_ip_c), max(max(rest_qp_a, rest_qp_b), rest_qp_c))'
 .end

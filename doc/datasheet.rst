@@ -196,6 +196,8 @@ The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over
 
 The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.
 
+The divider does not rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches form a ring. At −40 °C and 1.32 V it keeps oscillating near 3 GHz: over the last 5 ns of each stop in lo_restart its I outputs swing 0.438 V peak to peak at ff and 0.294 V at ss, and the switch gates 0.228 V and 0.106 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``). At 85 °C and 1.08 V it sits balanced. A host that needs no LO at the switches while 2fLO is off should not rely on the stop alone until the control block's hold is built.
+
 Supply current
 --------------
 
@@ -266,4 +268,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). With 2fLO stopped at ff, −40 °C and 1.32 V the divider does not come to rest but keeps oscillating, so the drivers keep switching until 2fLO returns; this stands in ``signoff/pending`` too. The divide-by-four path, the control block and the gain steps are not yet built.
+The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). With 2fLO stopped at −40 °C and 1.32 V the divider does not come to rest but keeps oscillating, and at 85 °C it sits balanced with no state, so it is not stopped in each of its two states as the design review asks; this stands in ``signoff/pending`` as lo_rest, with the variants tried in Design failures. The divide-by-four path, the control block and the gain steps are not yet built.

@@ -58,7 +58,7 @@ The noise rows take the higher of the model's two forms of the op-amp factor, th
 
 The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold). The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
 
-The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain, and the divider does not come to rest while 2fLO is stopped at ff, −40 °C and 1.32 V. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
+The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain, and the divider does not come to rest while 2fLO is stopped at −40 °C and 1.32 V (it keeps oscillating at ff and ss) nor holds a state at 85 °C. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
 
 CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
 
