@@ -32,8 +32,8 @@ rlo2p sourcep lo2p 50
 rlo2n sourcen lo2n 50
 
 * lo chain
-xconverter lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
-xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
+xconverter lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
 xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
 xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver

@@ -1,4 +1,4 @@
-.subckt level_converter inp inn outp outn ibn vdd vss
+.subckt level_converter inp inn outp outn idle ibn vdd vss
 
 * input coupling
 xcouplep inp gatep cap_cmim w=8u l=8u ; 97 fF, about five times the pair gate
@@ -35,5 +35,21 @@ xtail2 tail2 ibn vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA, 48 times the 
 xspare2p outn vdd spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the second input, at rest
 xspare2n outp vdd spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the second input, at rest
 xsparetail2 spare2 vss vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; off until the second input is used
+
+* Clock-present detector. The divider's clock is AC-coupled, so a few ns
+* after 2flo stops both of its clock gates sit at one bias and its latches
+* run on as a ring. The input gates here carry the coupled 2flo, about 0.5 V
+* a side at every corner, so one of the two sensors is well on in each half
+* period and holds det high. At rest both gates sit at the center, 0.25 vdd
+* below vdd, where the replica and the sink hold det low, and idle quenches
+* the divider's clock bias.
+xsensep det gatep vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
+xsensen det gaten vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
+xreplicap refd center vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; twice the two sensors at rest, so det falls whatever their offset
+xrefdiode refd refd vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 1:1 mirror of the replica onto det, long for matching
+xrefmirror det refd vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 1:1 mirror of the replica onto det, long for matching
+xdetsink det ibn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; about 1 uA from the tail reference, so det falls within ns at -40 C, where the subthreshold currents are far smaller
+xidlep idle det vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, idle high while 2flo is stopped
+xidlen idle det vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter, idle high while 2flo is stopped
 
 .ends level_converter

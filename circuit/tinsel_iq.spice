@@ -18,8 +18,8 @@ xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss 
 xfeedbackq bbqp bbqn outqp outqn vss feedback
 
 * lo chain
-xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
-xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
+xlevel lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
 xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
 xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver

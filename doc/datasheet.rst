@@ -166,7 +166,7 @@ The step also moves the TIA input common mode, by 3.96 mV, which then decays wit
 LO chain and switch gates
 -------------------------
 
-The LO chain is a level converter, a CML divide-by-two and four drivers. The level converter's first stage takes the rail-to-rail 2fLO into a 1 kΩ CML pair, and its last stage is a two-input multiplexer on 250 Ω loads at 2.3 mA, whose second input pair is idle in ÷2 mode and carries the divide-by-four path later. Each latch of the divider is tail-less, with clock devices of 16/0.3 µm that are also its tails, AC-coupled and biased above threshold. Each driver has an AC-coupled first stage whose NMOS and PMOS gates are biased apart, so that it switches at ss_cold, where the two thresholds add up to more than vdd, and rests high while 2fLO is stopped, then two inverters and the MIM coupling to the switch gates. The drivers' devices are drawn as separate two- and four-finger instances, so that each carries its own gate-length error.
+The LO chain is a level converter, a CML divide-by-two and four drivers. The level converter's first stage takes the rail-to-rail 2fLO into a 1 kΩ CML pair, and its last stage is a two-input multiplexer on 250 Ω loads at 2.3 mA, whose second input pair is idle in ÷2 mode and carries the divide-by-four path later. Each latch of the divider is tail-less, with clock devices of 16/0.3 µm that are also its tails, AC-coupled and biased above threshold. Each driver has an AC-coupled first stage whose NMOS and PMOS gates are biased apart, so that it switches at ss_cold, where the two thresholds add up to more than vdd, and rests high while 2fLO is stopped, then two inverters and the MIM coupling to the switch gates. The drivers' devices are drawn as separate two- and four-finger instances, so that each carries its own gate-length error. A clock-present detector on the level converter's input gates (two PMOS against a replica at their bias point) raises idle a few nanoseconds after 2fLO stops, and idle closes a 1.6 kΩ load on each divider output, so that the divider comes to rest; it lets go within 0.15 ns of a start at ss_hot and 2.5 GHz LO.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over
 
 The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.
 
-The divider does not rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches form a ring. At −40 °C and 1.32 V it keeps oscillating near 3 GHz: over the last 5 ns of each stop in lo_restart its I outputs swing 0.438 V peak to peak at ff and 0.294 V at ss, and the switch gates 0.228 V and 0.106 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``). At 85 °C and 1.08 V it sits balanced. A host that needs no LO at the switches while 2fLO is off should not rely on the stop alone until the control block's hold is built.
+The divider comes to rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches would run on as a ring, near 3 GHz at −40 °C. The detector's loads stop it: over the last 5 ns of each stop in lo_restart its I outputs swing 16 µV at ss and ff, −40 °C, 1.32 V (lo_rest row of the crossings, at most 10 mV), and the switch gates 0.066 V and 0.060 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``).
 
 Supply current
 --------------
@@ -234,7 +234,7 @@ Supply current of each block at tt and 2.4 GHz LO, averaged over the last 100 ns
 Area
 ----
 
-The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, layout/core.py). The rest is not drawn. ``python3 -m tinsel_iq.area`` estimates each block from its devices, with MOS and rppd areas scaled by the ratio of the drawn core's area to the same estimate of the core's own devices (2.49) and MIM capacitors counted at their own area with spacing.
+The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, layout/core.py). The rest is not drawn. ``python3 -m tinsel_iq.area`` estimates each block from its devices, with MOS and rppd areas scaled by the ratio of the drawn core's area to the same estimate of the core's own devices (2.51) and MIM capacitors counted at their own area with spacing.
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +244,11 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
    * - rf_input (about 170 pF of coupling capacitors)
      - 122,000 µm²
    * - op-amps, two
-     - 44,300 µm²
+     - 44,600 µm²
    * - core, drawn
      - 16,444 µm²
    * - LO drivers, four
-     - 7,700 µm²
+     - 7,500 µm²
    * - feedback, two
      - 7,600 µm²
    * - bias
@@ -258,7 +258,7 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
    * - replica
      - 5,000 µm²
    * - level converter and divider
-     - 2,400 µm²
+     - 3,300 µm²
    * - total
      - about 0.22 mm²
 
@@ -268,4 +268,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). With 2fLO stopped at −40 °C and 1.32 V the divider does not come to rest but keeps oscillating, and at 85 °C it sits balanced with no state, so it is not stopped in each of its two states as the design review asks; this stands in ``signoff/pending`` as lo_rest, with the variants tried in Design failures. The divide-by-four path, the control block and the gain steps are not yet built.
+The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The divide-by-four path, the control block and the gain steps are not yet built.

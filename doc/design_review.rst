@@ -219,9 +219,9 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
    * - R17
      - A differential first driver stage copies the stopped divider, so one driver of each pair rests low and the gates overstress at the restart. An AC-coupled stage rests where its offset puts it.
      - blocks the gate stress rows
-     - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, and once held low, meant to stop the divider once in each of its two states. The divider does not hold a state while 2fLO is stopped: its clock is AC-coupled, so both clock gates return to one bias and the latches free-run at −40 °C and sit balanced at 85 °C. The runs therefore show the drivers' rest against a free-running or balanced divider, not against each held state. A rest in each state waits for the quench that the control block's lo_hold will set, and stands in signoff/pending as lo_rest.
-     - gate_vgs row (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
-     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 0.438 V at ff and 0.294 V at ss, −40 °C, 1.32 V, and the gates 0.228 V and 0.106 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``).
+     - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, and once held low, meant to stop the divider once in each of its two states. The divider's clock is AC-coupled, so after a stop both clock gates return to one bias and the latches would run on as a ring; a detector on the level converter's input gates closes 1.6 kΩ loads on the divider's outputs while 2fLO is stopped, so the divider comes to rest (lo_rest row) and its outputs fall, which pushes the drivers further toward rest-high. Since the divider quiets within a few ns of each stop, the runs show each driver's rest after a stop in either state rather than a divider held in it.
+     - gate_vgs and lo_rest rows (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
+     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 16 µV at ff and at ss, −40 °C, 1.32 V (lo_rest row, at most 10 mV), where they swung 0.438 V and 0.294 V before the quench, and the gates 0.060 V and 0.066 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``); with the quench gate_vgs reads 1.199 V and 1.278 V there.
    * - R18
      - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
      - breaks CI's time budget

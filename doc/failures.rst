@@ -151,16 +151,18 @@ Wide clock pair that stopped dividing at ss
    A 48/0.2 µm clock pair with a 16/0.13 µm track pair halved the clock term of the tailed latch, but at ss_hot and ss_cold the divider's outputs sat exactly balanced at 2.5 GHz LO, also after a kick on ip. The other latch's wider track gates and the clock pair's drains loaded the outputs, and the smaller clock at the gates left current in the hold pair, so the ring's gain per cycle fell below one. A 16/0.13 µm hold pair restored it, but that latch then kept oscillating while 2fLO was stopped (1.06 V peak to peak at tt), so it was not kept.
 
 Divider free-running with 2fLO stopped
-   The tail-less latch with its clock devices biased at 8 µA a square had the best budget (0.543°), but with 2fLO stopped the two latches formed a ring oscillator, about 100 crossings a driver in every stop at ff, −40 °C and 1.32 V. At 5 µA a square it rested but gave 0.96 V of gate fundamental at ss_hot. The clock devices now rest at 6.3 µA a square. This note once said that the divider winds down there after a stop; with the 8/0.13 µm hold pair it does not. From 5 ns after each stop to the restart the divider's I outputs swing 0.71 V peak to peak at ff, −40 °C, 1.32 V (near 3 GHz) and 0.59 V at ss, −40 °C, 1.32 V, while at ss and ff, 85 °C, 1.08 V with bcs passives and 2.5 GHz LO they sit balanced (3 µV) and hold no state (copies of the lo_restart decks that ``signoff sim signoff/crossings.toml lo_restart`` wrote for each corner, with these measures added). The bench now prints the last 5 ns of each stop as figures: rest_div_v 0.438 V and rest_gate_v 0.228 V (the larger of loip and loqp) at ff, −40 °C, 1.32 V, and 0.294 V and 0.106 V at ss, −40 °C, 1.32 V (``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``).
+   The tail-less latch with its clock devices biased at 8 µA a square had the best budget (0.543°), but with 2fLO stopped the two latches formed a ring oscillator, about 100 crossings a driver in every stop at ff, −40 °C and 1.32 V. At 5 µA a square it rested but gave 0.96 V of gate fundamental at ss_hot. The clock devices now rest at 6.3 µA a square. This note once said that the divider winds down there after a stop; with the 8/0.13 µm hold pair it did not, until the quench below. From 5 ns after each stop to the restart the divider's I outputs swing 0.71 V peak to peak at ff, −40 °C, 1.32 V (near 3 GHz) and 0.59 V at ss, −40 °C, 1.32 V, while at ss and ff, 85 °C, 1.08 V with bcs passives and 2.5 GHz LO they sit balanced (3 µV) and hold no state (copies of the lo_restart decks that ``signoff sim signoff/crossings.toml lo_restart`` wrote for each corner, with these measures added). The bench now prints the last 5 ns of each stop as figures, and before the fix below they read rest_div_v 0.438 V and rest_gate_v 0.228 V (the larger of loip and loqp) at ff, −40 °C, 1.32 V, and 0.294 V and 0.106 V at ss, −40 °C, 1.32 V (``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``).
 
 Divider that cannot rest behind an AC-coupled clock
-   The clock reaches the clock devices through the 600 fF couplings, so within a few nanoseconds of any stop both clock gates sit at the same bias, the track and hold devices of both latches conduct at once, and the divider is a two-stage ring. The two latches alone, with their clock gates held at the bias and 30 fF loads (a standalone deck in a working folder), oscillate at tt and at ff, −40 °C. With the hold clock devices 100 mV above the bias, the waveforms show a relaxation, not a small-signal ring: while a latch holds, its held output decays from 0.77 V to nothing in about 250 ps as the hold pair's source falls from 0.39 V to 0.24 V, and then the input flips it. The likely cause is the hold clock device running out of drain voltage as the outputs' common mode falls. More hold current makes it worse: a 24 µm hold clock device gave 1.37 V peak to peak in place of 0.71 V at ff, −40 °C, and a 20 µm one 1.23 V. Three changes were tried in copies of the lo_restart and lo_phase decks, with the divider swapped for each variant.
+   The clock reaches the clock devices through the 600 fF couplings, so within a few nanoseconds of any stop both clock gates sit at the same bias, the track and hold devices of both latches conduct at once, and the divider is a two-stage ring. The two latches alone, with their clock gates held at the bias and 30 fF loads (a standalone deck in a working folder), oscillate at tt and at ff, −40 °C. With the hold clock devices 100 mV above the bias, the waveforms show a relaxation, not a small-signal ring: while a latch holds, its held output decays from 0.77 V to nothing in about 250 ps as the hold pair's source falls from 0.39 V to 0.24 V, and then the input flips it. The likely cause is the hold clock device running out of drain voltage as the outputs' common mode falls. More hold current makes it worse: a 24 µm hold clock device gave 1.37 V peak to peak in place of 0.71 V at ff, −40 °C, and a 20 µm one 1.23 V. Four changes were tried in copies of the lo_restart and lo_phase decks, with the divider swapped for each variant.
 
    * Hold clock devices biased below the track devices (an ideal source in the copy). An offset of 40 mV left 36 mV peak to peak at ff, −40 °C and 50 mV left 4 mV (from 5 ns after each stop to the restart), but the gate fundamental at ss_hot and 2.5 GHz LO fell from 1.170 V to 1.154 V and 1.145 V, against the 1.15 V that keeps 50 mV over the row. With the track devices 10 to 30 mV higher as well, the divider sat dead at ss, 85 °C, 1.08 V with bcs passives and 0.9 GHz LO (under 0.1 µV of fundamental), and the track-to-hold offset is limited near 50 mV there. The window is about 10 mV wide across the three cases, so the offset was not kept.
    * A clock-present detector that pulls the divider's bias down when the clock is absent: two 0.5/0.13 µm PMOS on the level converter's outputs against a 2 µm replica at their common mode, an inverter, and an NMOS with 8 kΩ from the bias diode to vss. At ff, −40 °C it stopped the divider (under 1 mV in the last 5 ns of each stop, 1.22 V of largest gate-source voltage), at tt and 2.4 GHz LO it read −0.038° and 1.367 V, and at ss, 85 °C, 1.08 V with bcs passives and 0.9 GHz LO 1.224 V. At ss_hot and 2.5 GHz LO the level converter's outputs swing only 0.41 V about a common mode 0.23 V below vdd, the detector released the quench only between 8 and 20 ns into the run, and the gate fundamental read 0.57 to 0.63 V. Not kept.
    * The quench on the track devices alone, with separate couplings for the track and hold devices and 1/0.5 µm detector devices against a 3 µm replica. With the track gates at 0 V the two latches alone hold a state at ff and ss, −40 °C and at ss_hot. In the whole chain the divider still swung 0.06 V and 0.26 V peak to peak in the last 5 ns of each stop at ff and ss, −40 °C, and held no state (the detector's output during the stops was not measured), and it sat dead at ss_hot and 2.5 GHz LO. Not kept.
 
-   The gate stress row holds in every case, since each driver rests high whatever the divider does. What a rest needs is a quench that does not depend on the clock's swing at the slowest corner, such as the lo_hold signal of the control block acting on the track devices' bias, with a detector for a stop that the host makes. This stands in ``signoff/pending`` as lo_rest.
+   * The first cut's quench on the divider's bias, with the detector moved to the level converter's input gates, where the coupled 2fLO swings about 0.5 V a side at every corner, and a 1 µA sink on the detector node, since at −40 °C the subthreshold currents of the replica alone took more than 10 ns to pull it down. The divider then stopped (0.06 mV and 0.19 mV in the last 5 ns of each stop at ff and ss, −40 °C, 1.32 V) and released within 0.15 ns of a start, with 1.162 V at ss_hot and 2.5 GHz LO. But cutting the bias lifted the divider's outputs by about 0.2 V during the stop (0.81 V running, 1.03 V stopped, at ff, 85 °C, 1.08 V), the AC-coupled first driver stages took the slow rise as an input and the drivers went low for about 12 ns before they came back high, lifting the gate to 1.35 V against vdd of 1.08 V as they did. The gates still moved 0.82 V in the last 5 ns of each stop there, and the largest gate-source voltage at ss, −40 °C, 1.32 V rose from 1.300 V to 1.354 V. Not kept.
+
+   Fix: the same detector in the level converter, and in place of a cut in the bias, a 1.6 kΩ resistor from each divider output to vss through an NMOS switch that idle closes. The loads take the latches' gain to two thirds and pull the outputs down, not up, so the ring stops and the drivers are pushed further toward their rest-high state, and the clock bias does not move, so the divider resumes at the first edge. lo_restart reads 16 µV of divider swing over the last 5 ns of each stop at ff and ss, −40 °C, 1.32 V and 1 µV at ff, 85 °C, 1.08 V, the gates move 0.060, 0.066 and 0.042 V there, and the largest gate-source voltage is 1.199, 1.278 and 0.949 V (``signoff sim signoff/crossings.toml lo_restart`` at ff_cold, ss_cold_hv and ff_hot_lv). The lo_phase runs at tt and 2.4 GHz LO read −0.032° and 1.366 V, at ss_hot and 2.5 GHz LO 1.163 V, and at ss_cold and 0.35 GHz LO 1.254 V; the demod run at ss, 85 °C, 1.08 V with bcs passives and 0.9 GHz LO gives 31.3 dB, and powerup at tt 378 ns. The lo_rest row of the crossings holds the divider's swing at rest to 10 mV at both cold corners.
 
 Divider balanced at ss, 85 °C and 1.08 V with bcs loads
    The first clean-clone run of the sign-off with the redesigned chain failed the gain row at that crossing and 0.9 GHz LO with −79.5 dB. The divider's outputs sat balanced (0.000 V differential), because the bcs resistors lower the 800 Ω loads and with them the hold pair's loop gain, and with the slower 1.8 GHz clock each latch lost its state during hold. The corner's lo_phase deck with bcs passives read 9 nV of gate fundamental. The hold pair went from 6/0.13 µm to 8/0.13 µm, which gives 1.221 V there, 0.934 V at 2.4 GHz LO against 0.466 V, and 1.170 V at ss_hot and 2.5 GHz LO.
