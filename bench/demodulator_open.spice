@@ -14,8 +14,8 @@ xopampi bbip bbin outip outin senseip sensein vcm ibnloadi ibptaili ibpouti vdd 
 xfeedbacki bbip bbin returnip returnin vss feedback
 xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp
 xfeedbackq bbqp bbqn outqp outqn vss feedback
-xlevel lo2p lo2n clkp clkn ibnlevel vdd vss level_converter
-xdivider clkp clkn ip in qp qn ibndivider vdd vss divider
+xlevel lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver
 xdriverqn qp vgate loqn lonbias lopbias vdd vss lo_driver
 xwbbip bbip vss cparasitic c=15f
