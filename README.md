@@ -52,15 +52,15 @@ Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-24 (`m
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp | schematic |
 
-Cpar is met with 8.4 fF to spare at ss_hot, since the Gm's PMOS cascode is 130 µm wide. Most of it is the capacitance of the Gm and switch devices, and the extracted wiring capacitors on each Gm output sum to about 14 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist) the gain is at least 30.6 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.25 %, and the phase margins at least 65.5° (DM), 61.2° (CM) and 64.7° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.300 V at ss, −40 °C and 1.32 V, and 1.202 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. The drawn core is clean in DRC and LVS and covers 16,444 µm².
+Cpar is met with 8.4 fF to spare at ss_hot, since the Gm's PMOS cascode is 130 µm wide. Most of it is the capacitance of the Gm and switch devices, and the extracted wiring capacitors on each Gm output sum to about 14 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist; clean-clone CI run of commit "The opened demodulator carries the detector's idle net like the top level") the gain is at least 30.5 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.25 %, and the phase margins at least 65.5° (DM), 61.2° (CM) and 64.7° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.278 V at ss, −40 °C and 1.32 V, and 1.199 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. While 2fLO is stopped the divider comes to rest: its outputs swing 16 µV over the last 5 ns of each stop at both corners (lo_rest row, at most 10 mV). The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
 The noise rows take the higher of the model's two forms of the op-amp factor, the first-order 2π·fLO·Cpar/gm + 1/(gm·Rf) and the fuller (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), which is the fuller at every corner. A transistor run with a tone in series with one op-amp input gave a factor up to 3 % above the fuller form at 2.4 GHz LO and 13 % above it at 0.9 GHz on the first LO chain (datasheet, Input noise).
 
 The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold). The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
 
-The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain, and the divider does not come to rest while 2fLO is stopped at −40 °C and 1.32 V (it keeps oscillating at ff and ss) nor holds a state at 85 °C. Both stand in signoff/pending, which `make test` prints, and a release is not signed off while they do.
+The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain. The later clean-clone run of commit "The opened demodulator carries the detector's idle net like the top level", with the divider's rest quench, gave the same verdicts with the crossings' new lo_rest row met, but read the LO phase at −3.38° (3.08° at the other end) where the table above reads −2.81°, and the lo_fundamental row 1.163 V at ss_hot; the cause of that rise is not yet found. The rows of the table above were not regenerated from that run. The LO phase row stands in signoff/pending, which `make test` prints, and a release is not signed off while it does.
 
-CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
+CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The later run with the rest quench also exited 0 (pytest 202 passed) but took 24.0 minutes and 161 CPU-minutes, past the 150; that stands in signoff/pending as ci_time. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
