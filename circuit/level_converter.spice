@@ -41,8 +41,8 @@ xsparetail2 spare2 vss vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; off until the s
 * run on as a ring. The input gates here carry the coupled 2flo, about 0.5 V
 * a side at every corner, so one of the two sensors is well on in each half
 * period and holds det high. At rest both gates sit at the center, 0.25 vdd
-* below vdd, where the replica and the sink hold det low, and idle quenches
-* the divider's clock bias.
+* below vdd, where the replica and the sink hold det low, and idle closes
+* the divider's quench loads.
 xsensep det gatep vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
 xsensen det gaten vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
 xreplicap refd center vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; twice the two sensors at rest, so det falls whatever their offset

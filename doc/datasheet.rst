@@ -166,7 +166,7 @@ The step also moves the TIA input common mode, by 3.96 mV, which then decays wit
 LO chain and switch gates
 -------------------------
 
-The LO chain is a level converter, a CML divide-by-two and four drivers. The level converter's first stage takes the rail-to-rail 2fLO into a 1 kΩ CML pair, and its last stage is a two-input multiplexer on 250 Ω loads at 2.3 mA, whose second input pair is idle in ÷2 mode and carries the divide-by-four path later. Each latch of the divider is tail-less, with clock devices of 16/0.3 µm that are also its tails, AC-coupled and biased above threshold. Each driver has an AC-coupled first stage whose NMOS and PMOS gates are biased apart, so that it switches at ss_cold, where the two thresholds add up to more than vdd, and rests high while 2fLO is stopped, then two inverters and the MIM coupling to the switch gates. The drivers' devices are drawn as separate two- and four-finger instances, so that each carries its own gate-length error. A clock-present detector on the level converter's input gates (two PMOS against a replica at their bias point) raises idle a few nanoseconds after 2fLO stops, and idle closes a 1.6 kΩ load on each divider output, so that the divider comes to rest; it lets go within 0.15 ns of a start at ss_hot and 2.5 GHz LO.
+The LO chain is a level converter, a CML divide-by-two and four drivers. The level converter's first stage takes the rail-to-rail 2fLO into a 1 kΩ CML pair, and its last stage is a two-input multiplexer on 250 Ω loads at 2.3 mA, whose second input pair is idle in ÷2 mode and carries the divide-by-four path later. Each latch of the divider is tail-less, with clock devices of 16/0.3 µm that are also its tails, AC-coupled and biased above threshold. Each driver has an AC-coupled first stage whose NMOS and PMOS gates are biased apart, so that it switches at ss_cold, where the two thresholds add up to more than vdd, and rests high while 2fLO is stopped, then two inverters and the MIM coupling to the switch gates. The drivers' devices are drawn as separate two- and four-finger instances, so that each carries its own gate-length error. A clock-present detector on the level converter's input gates (two PMOS against a replica at their bias point) raises idle a few nanoseconds after 2fLO stops, and idle closes a 1.6 kΩ load on each divider output, so that the divider comes to rest.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over
 
 The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.
 
-The divider comes to rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches would run on as a ring, near 3 GHz at −40 °C. The detector's loads stop it: over the last 5 ns of each stop in lo_restart its I outputs swing 16 µV at ss and ff, −40 °C, 1.32 V (lo_rest row of the crossings, at most 10 mV), and the switch gates 0.066 V and 0.060 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``).
+The divider comes to rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches would run on as a ring. The detector's loads stop it: over the last 5 ns of each stop in lo_restart its I outputs swing 16 µV at ss and ff, −40 °C, 1.32 V (lo_rest row of the crossings, at most 10 mV), and the switch gates 0.066 V and 0.060 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``).
 
 Supply current
 --------------

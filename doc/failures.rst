@@ -162,7 +162,7 @@ Divider that cannot rest behind an AC-coupled clock
 
    * The first cut's quench on the divider's bias, with the detector moved to the level converter's input gates, where the coupled 2fLO swings about 0.5 V a side at every corner, and a 1 µA sink on the detector node, since at −40 °C the subthreshold currents of the replica alone took more than 10 ns to pull it down. The divider then stopped (0.06 mV and 0.19 mV in the last 5 ns of each stop at ff and ss, −40 °C, 1.32 V) and released within 0.15 ns of a start, with 1.162 V at ss_hot and 2.5 GHz LO. But cutting the bias lifted the divider's outputs by about 0.2 V during the stop (0.81 V running, 1.03 V stopped, at ff, 85 °C, 1.08 V), the AC-coupled first driver stages took the slow rise as an input and the drivers went low for about 12 ns before they came back high, lifting the gate to 1.35 V against vdd of 1.08 V as they did. The gates still moved 0.82 V in the last 5 ns of each stop there, and the largest gate-source voltage at ss, −40 °C, 1.32 V rose from 1.300 V to 1.354 V. Not kept.
 
-   Fix: the same detector in the level converter, and in place of a cut in the bias, a 1.6 kΩ resistor from each divider output to vss through an NMOS switch that idle closes. The loads take the latches' gain to two thirds and pull the outputs down, not up, so the ring stops and the drivers are pushed further toward their rest-high state, and the clock bias does not move, so the divider resumes at the first edge. lo_restart reads 16 µV of divider swing over the last 5 ns of each stop at ff and ss, −40 °C, 1.32 V and 1 µV at ff, 85 °C, 1.08 V, the gates move 0.060, 0.066 and 0.042 V there, and the largest gate-source voltage is 1.199, 1.278 and 0.949 V (``signoff sim signoff/crossings.toml lo_restart`` at ff_cold, ss_cold_hv and ff_hot_lv). The lo_phase runs at tt and 2.4 GHz LO read −0.032° and 1.366 V, at ss_hot and 2.5 GHz LO 1.163 V, and at ss_cold and 0.35 GHz LO 1.254 V; the demod run at ss, 85 °C, 1.08 V with bcs passives and 0.9 GHz LO gives 31.3 dB, and powerup at tt 378 ns. The lo_rest row of the crossings holds the divider's swing at rest to 10 mV at both cold corners.
+   Fix: the same detector in the level converter, and in place of a cut in the bias, a 1.6 kΩ resistor from each divider output to vss through an NMOS switch that idle closes. The loads take the latches' gain to two thirds and pull the outputs down, not up, so the ring stops and the drivers are pushed further toward their rest-high state, and the clock bias does not move, so the divider resumes at the first edge. lo_restart reads 16 µV of divider swing over the last 5 ns of each stop at ff and ss, −40 °C, 1.32 V and 1 µV at ff, 85 °C, 1.08 V, the gates move 0.060, 0.066 and 0.042 V there, and the largest gate-source voltage is 1.199, 1.278 and 0.949 V (``signoff sim signoff/crossings.toml lo_restart`` at ff_cold, ss_cold_hv and ff_hot_lv). The lo_phase runs (``signoff sim signoff/tinsel_iq.toml lo_phase --samples 0`` at each corner and LO) at tt and 2.4 GHz LO read −0.032° and 1.366 V, at ss_hot and 2.5 GHz LO 1.163 V, and at ss_cold and 0.35 GHz LO 1.254 V; the demod run at ss, 85 °C, 1.08 V with bcs passives and 0.9 GHz LO gives 31.3 dB (``signoff sim signoff/crossings.toml demod --corner ss_hot_bcs --at flo=0.9e9``), and powerup at tt 378 ns (``signoff sim signoff/tinsel_iq.toml powerup --corner tt``). The lo_rest row of the crossings holds the divider's swing at rest to 10 mV at both cold corners.
 
 Divider balanced at ss, 85 °C and 1.08 V with bcs loads
    The first clean-clone run of the sign-off with the redesigned chain failed the gain row at that crossing and 0.9 GHz LO with −79.5 dB. The divider's outputs sat balanced (0.000 V differential), because the bcs resistors lower the 800 Ω loads and with them the hold pair's loop gain, and with the slower 1.8 GHz clock each latch lost its state during hold. The corner's lo_phase deck with bcs passives read 9 nV of gate fundamental. The hold pair went from 6/0.13 µm to 8/0.13 µm, which gives 1.221 V there, 0.934 V at 2.4 GHz LO against 0.466 V, and 1.170 V at ss_hot and 2.5 GHz LO.
