@@ -1,6 +1,7 @@
 tinsel-iq whole demodulator, conversion gain and I/Q phase at 10 MHz IF
 
 .include circuit/divider.spice
+.include circuit/prescaler.spice
 .include circuit/tinsel_iq.spice
 
 .param fif=10e6
@@ -22,7 +23,8 @@ vlon losn 0 pulse({vdd} 0 0 25p 25p {0.5/(2*flo)-25p} {1/(2*flo)})
 rlop losp lo2p 50
 rlon losn lo2n 50
 
-xdut rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0 tinsel_iq
+* control nets at the control block's reset values: lo_hold, pre_on, mux_div2, mux_div4
+xdut rfp rfn lo2p lo2n ibias 0 0 vdd 0 outip outin outqp outqn vdd 0 tinsel_iq
 
 * output loads
 cip outip 0 2p

@@ -2,7 +2,7 @@
 * them: the Gm CMFB output to the tail gate (cmfbouti, vtaili), the op-amp outputs to Rf and Cf
 * (returnip, returnin) and to the CMFB sense (senseip, sensein). The I LO drivers are left to the
 * bench. tests/test_benches.py holds the connections to circuit/tinsel_iq.spice.
-.subckt demodulator rfp rfn lo2p lo2n ibias outip outin outqp outqn ip in vgate loip loin cmfbouti vtaili returnip returnin senseip sensein lonbias lopbias vdd vss
+.subckt demodulator rfp rfn lo2p lo2n ibias lo_hold pre_on mux_div2 mux_div4 outip outin outqp outqn ip in vgate loip loin cmfbouti vtaili returnip returnin senseip sensein lonbias lopbias vdd vss
 xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
 + ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vdd vss bias
 xrf rfp rfn gnp gnn gpp gpn vdd vss ibnrfgate ibnrftail rf_input
@@ -14,7 +14,8 @@ xopampi bbip bbin outip outin senseip sensein vcm ibnloadi ibptaili ibpouti vdd 
 xfeedbacki bbip bbin returnip returnin vss feedback
 xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss opamp
 xfeedbackq bbqp bbqn outqp outqn vss feedback
-xlevel lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xlevel lo2p lo2n clkp clkn pclkp pclkn prep pren loidle lo_hold pre_on mux_div2 mux_div4 ibnlevel vdd vss level_converter
+xprescaler pclkp pclkn prep pren pre_on ibndivider vdd vss prescaler
 xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverqp qn vgate loqp lonbias lopbias vdd vss lo_driver
 xdriverqn qp vgate loqn lonbias lopbias vdd vss lo_driver
@@ -32,6 +33,10 @@ xwqp qp vss cparasitic c=20f
 xwqn qn vss cparasitic c=20f
 xwclkp clkp vss cparasitic c=10f
 xwclkn clkn vss cparasitic c=10f
+xwpclkp pclkp vss cparasitic c=10f
+xwpclkn pclkn vss cparasitic c=10f
+xwprep prep vss cparasitic c=10f
+xwpren pren vss cparasitic c=10f
 xwvgate vgate vss cparasitic c=30f
 xwlonbias lonbias vss cparasitic c=20f
 xwlopbias lopbias vss cparasitic c=20f

@@ -10,6 +10,7 @@ tinsel-iq gm common-mode loop margin, i path, lo stopped and one i lo phase held
 .include circuit/level_converter.spice
 .include circuit/cml_latch.spice
 .include circuit/divider.spice
+.include circuit/prescaler.spice
 .include circuit/lo_driver.spice
 
 .param probev=1 probei=0
@@ -25,7 +26,8 @@ rstoppedn rfnstopped 0 100
 rstoppedlop lo2pstopped 0 50
 rstoppedlon lo2nstopped 0 50
 
-xstopped rfpstopped rfnstopped lo2pstopped lo2nstopped ibiasstopped outipstopped outinstopped outqpstopped outqnstopped
+* control nets at the control block's reset values: lo_hold, pre_on, mux_div2, mux_div4
+xstopped rfpstopped rfnstopped lo2pstopped lo2nstopped ibiasstopped 0 0 vdd 0 outipstopped outinstopped outqpstopped outqnstopped
 + ipstopped instopped vgatestopped loipstopped loinstopped cmfbstopped tailstopped outipstopped outinstopped outipstopped outinstopped lonbiasstopped lopbiasstopped vdd 0 demodulator
 xdriveripstopped instopped vgatestopped loipstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
 xdriverinstopped ipstopped vgatestopped loinstopped lonbiasstopped lopbiasstopped vdd 0 lo_driver
@@ -51,7 +53,8 @@ rheldn rfnheld 0 100
 rheldlop lo2pheld 0 50
 rheldlon lo2nheld 0 50
 
-xheld rfpheld rfnheld lo2pheld lo2nheld ibiasheld outipheld outinheld outqpheld outqnheld
+* control nets at the control block's reset values: lo_hold, pre_on, mux_div2, mux_div4
+xheld rfpheld rfnheld lo2pheld lo2nheld ibiasheld 0 0 vdd 0 outipheld outinheld outqpheld outqnheld
 + ipheld inheld vgateheld loipheld loinheld cmfbheld tailheld outipheld outinheld outipheld outinheld lonbiasheld lopbiasheld vdd 0 demodulator
 bloipheld loipheld 0 v = v(vgateheld) + {vdd/2}
 bloinheld loinheld 0 v = v(vgateheld) - {vdd/2}

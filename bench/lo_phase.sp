@@ -10,6 +10,7 @@ lo_phase: level converter, divider and four lo drivers into the core
 .include circuit/core.spice
 .include circuit/gm_cmfb.spice
 .include circuit/level_converter.spice
+.include circuit/prescaler.spice
 .include circuit/cml_latch.spice
 .include circuit/divider.spice
 .include circuit/lo_driver.spice
@@ -25,14 +26,22 @@ xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica i
 + ibnloadi ibnloadq ibpcmfbi ibpcmfbq ibptaili ibptailq ibpouti ibpoutq vddbias vss bias
 xreplica vcm vgate ibnreplica vddbias vss replica
 
-* 2flo from 50 ohm a side, 25 ps edges
-vlo2p sourcep 0 pulse(0 {vdd} 0 25p 25p {0.25/flo - 25p} {0.5/flo})
-vlo2n sourcen 0 pulse({vdd} 0 0 25p 25p {0.25/flo - 25p} {0.5/flo})
+* 2flo from 50 ohm a side, 25 ps edges, duty at the half-swing crossings
+.param duty=0.5
+vlo2p sourcep 0 pulse(0 {vdd} 0 25p 25p {duty*0.5/flo - 25p} {0.5/flo})
+vlo2n sourcen 0 pulse({vdd} 0 0 25p 25p {duty*0.5/flo - 25p} {0.5/flo})
 rlo2p sourcep lo2p 50
 rlo2n sourcen lo2n 50
 
+* control nets at the control block's reset values, divide-by-two mode
+vlohold lohold 0 0
+vpreon preon 0 0
+vmuxdiv2 muxdiv2 0 {vdd}
+vmuxdiv4 muxdiv4 0 0
+
 * lo chain
-xconverter lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xconverter lo2p lo2n clkp clkn pclkp pclkn prep pren loidle lohold preon muxdiv2 muxdiv4 ibnlevel vdd vss level_converter
+xprescaler pclkp pclkn prep pren preon ibndivider vdd vss prescaler
 xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
 xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
@@ -44,6 +53,10 @@ xwirelo2p lo2p vss cparasitic c=20f
 xwirelo2n lo2n vss cparasitic c=20f
 xwireclkp clkp vss cparasitic c=20f
 xwireclkn clkn vss cparasitic c=20f
+xwirepclkp pclkp vss cparasitic c=10f
+xwirepclkn pclkn vss cparasitic c=10f
+xwireprep prep vss cparasitic c=10f
+xwirepren pren vss cparasitic c=10f
 xwireip ip vss cparasitic c=20f
 xwirein in vss cparasitic c=20f
 xwireqp qp vss cparasitic c=20f

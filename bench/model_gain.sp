@@ -1,6 +1,7 @@
 model_gain: whole demodulator, rf at flo + 10 MHz and a 5 MHz tone in series with one op-amp input
 
 .include circuit/divider.spice
+.include circuit/prescaler.spice
 .include circuit/tinsel_iq.spice
 
 .param fif=10e6
@@ -26,7 +27,8 @@ rlop losp lo2p 50
 rlon losn lo2n 50
 
 * the top level with vtone in series with the i op-amp's positive input
-xdut rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0 tinsel_iq
+* control nets at the control block's reset values: lo_hold, pre_on, mux_div2, mux_div4
+xdut rfp rfn lo2p lo2n ibias 0 0 vdd 0 outip outin outqp outqn vdd 0 tinsel_iq
 
 * output loads
 cip outip 0 2p

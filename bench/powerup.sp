@@ -1,6 +1,7 @@
 tinsel-iq power-up of the common-mode loops, with 2flo running and stopped
 
 .include circuit/divider.spice
+.include circuit/prescaler.spice
 .include circuit/tinsel_iq.spice
 
 .param running=1
@@ -21,7 +22,8 @@ vlon losn 0 pulse({running*vdd} 0 {tramp} 25p 25p {0.5/fclk-25p} {1/fclk})
 rlop losp lo2p 50
 rlon losn lo2n 50
 
-xdut rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0 tinsel_iq
+* control nets at the control block's reset values: lo_hold, pre_on, mux_div2, mux_div4
+xdut rfp rfn lo2p lo2n ibias 0 0 vdd 0 outip outin outqp outqn vdd 0 tinsel_iq
 
 cip outip 0 2p
 rip outip 0 10k

@@ -1,4 +1,4 @@
-.subckt level_converter inp inn outp outn idle ibn vdd vss
+.subckt level_converter inp inn outp outn pclkp pclkn prep pren idle hold pre mux2 mux4 ibn vdd vss
 
 * input coupling
 xcouplep inp gatep cap_cmim w=8u l=8u ; 97 fF, about five times the pair gate
@@ -19,22 +19,53 @@ xload1p vdd mid1p vss rppd w=1u l=3.85u b=0 ; 1 kohm, 0.5 V swing at 500 uA
 xload1n vdd mid1n vss rppd w=1u l=3.85u b=0 ; 1 kohm, 0.5 V swing at 500 uA
 xpair1p mid1n gatep tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ; twice the first cut's area
 xpair1n mid1p gaten tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ; twice the first cut's area
-xtail1 tail1 ibn vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ; 500 uA, 10 times the reference
+xtail1 tail1 gate1 vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ; 500 uA, 10 times the reference
 
-* The last stage is a two-input multiplexer on shared loads. Only the first
-* pair's tail is on. The second input is kept for a divide-by-four path and
-* will need a CML signal like stage 1's: 0.5 V of swing a side with its
-* high level at vdd (common mode near vdd - 0.25 V), enough to steer all of
-* its tail current. Until then its gates rest at vdd, the level of a stage 1
-* output with no current, and its tail is held off.
+* Stage 1 for the prescaler's clock, on in divide-by-four mode instead of
+* stage 1. A stage 1 left running beside the prescaler couples 4flo through
+* the idle multiplexer pair's gate-drain capacitance into the shared outputs,
+* at the same point of every 2flo crossing, which read as 0.55 % of 2flo duty
+* and -0.76 deg at 1.2 GHz LO.
+xload1bp vdd pclkp vss rppd w=2u l=3.85u b=0 ; 500 ohm, 0.5 V swing at 1 mA, fast enough for 5 GHz into the prescaler couplings
+xload1bn vdd pclkn vss rppd w=2u l=3.85u b=0 ; 500 ohm, 0.5 V swing at 1 mA, fast enough for 5 GHz into the prescaler couplings
+xpair1bp pclkn gatep tail1b vss sg13_lv_nmos w=8u l=0.13u ng=4 ; as stage 1, so the input gates carry equal loads
+xpair1bn pclkp gaten tail1b vss sg13_lv_nmos w=8u l=0.13u ng=4 ; as stage 1, so the input gates carry equal loads
+xtail1b tail1b gate1b vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ; 1 mA, 20 times the reference
+
+* The last stage is a two-input multiplexer on shared loads: stage 1 in
+* divide-by-two mode, the prescaler's output in divide-by-four mode. Each
+* input's tail mirror is connected to the reference through a transmission
+* gate or held off, so the multiplexer adds no device to the signal path of
+* either mode. With both tails off (lo_hold) the outputs sit at vdd and the
+* divider sees a stopped clock.
 xload2p vdd outp vss rppd w=2.4u l=2.3u b=0 ; 250 ohm, 0.6 V swing at 2.4 mA
 xload2n vdd outn vss rppd w=2.4u l=2.3u b=0 ; 250 ohm, 0.6 V swing at 2.4 mA
 xpair2p outn mid1p tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; full switching from the 0.5 V stage 1 swing
 xpair2n outp mid1n tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; full switching from the 0.5 V stage 1 swing
-xtail2 tail2 ibn vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA, 48 times the reference
-xspare2p outn vdd spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the second input, at rest
-xspare2n outp vdd spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the second input, at rest
-xsparetail2 spare2 vss vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; off until the second input is used
+xtail2 tail2 gate2 vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA, 48 times the reference
+xspare2p outn prep spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the prescaler input, sized as the stage 1 input
+xspare2n outp pren spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the prescaler input, sized as the stage 1 input
+xsparetail2 spare2 gate4 vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA in divide-by-four mode
+
+* stage and multiplexer select
+xinvprep preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinvpren preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpass1n ibn preb gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; carries no dc current
+xpass1p ibn pre gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
+xoff1 gate1 pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
+xpass1bn ibn pre gate1b vss sg13_lv_nmos w=1u l=0.13u ng=1 ; carries no dc current
+xpass1bp ibn preb gate1b vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
+xoff1b gate1b preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
+xinv2p mux2b mux2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv2n mux2b mux2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv4p mux4b mux4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv4n mux4b mux4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpass2n ibn mux2 gate2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns
+xpass2p ibn mux2b gate2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
+xoff2 gate2 mux2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
+xpass4n ibn mux4 gate4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns
+xpass4p ibn mux4b gate4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
+xoff4 gate4 mux4b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
 
 * Clock-present detector. The divider's clock is AC-coupled, so a few ns
 * after 2flo stops both of its clock gates sit at one bias and its latches
@@ -42,14 +73,21 @@ xsparetail2 spare2 vss vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; off until the s
 * a side at every corner, so one of the two sensors is well on in each half
 * period and holds det high. At rest both gates sit at the center, 0.25 vdd
 * below vdd, where the replica and the sink hold det low, and idle closes
-* the divider's quench loads.
+* the divider's quench loads. lo_hold closes them too, because during a mode
+* change the input still runs while the divider's clock is stopped.
 xsensep det gatep vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
 xsensen det gaten vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; below threshold at the center, on 0.5 V below it
 xreplicap refd center vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; twice the two sensors at rest, so det falls whatever their offset
 xrefdiode refd refd vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 1:1 mirror of the replica onto det, long for matching
 xrefmirror det refd vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 1:1 mirror of the replica onto det, long for matching
 xdetsink det ibn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; about 1 uA from the tail reference, so det falls within ns at -40 C, where the subthreshold currents are far smaller
-xidlep idle det vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, idle high while 2flo is stopped
-xidlen idle det vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter, idle high while 2flo is stopped
+
+* idle
+xholdinvp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xholdinvn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xidlep idle det vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; nand of det and not hold, idle high while 2flo is stopped or held
+xidleholdp idle holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; nand of det and not hold, idle high while 2flo is stopped or held
+xidlen idle det idlemid vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pair, twice the width
+xidleholdn idlemid holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; series pair, twice the width
 
 .ends level_converter

@@ -1,4 +1,4 @@
-.subckt tinsel_iq rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd vss
+.subckt tinsel_iq rfp rfn lo2p lo2n ibias lo_hold pre_on mux_div2 mux_div4 outip outin outqp outqn vdd vss
 
 * bias and vcm
 xbias ibias vcm ibnrfgate ibnrftail ibngmi ibngmq ibncmfbi ibncmfbq ibnreplica ibnlevel ibndivider
@@ -18,7 +18,8 @@ xopampq bbqp bbqn outqp outqn outqp outqn vcm ibnloadq ibptailq ibpoutq vdd vss 
 xfeedbackq bbqp bbqn outqp outqn vss feedback
 
 * lo chain
-xlevel lo2p lo2n clkp clkn loidle ibnlevel vdd vss level_converter
+xlevel lo2p lo2n clkp clkn pclkp pclkn prep pren loidle lo_hold pre_on mux_div2 mux_div4 ibnlevel vdd vss level_converter
+xprescaler pclkp pclkn prep pren pre_on ibndivider vdd vss prescaler
 xdivider clkp clkn ip in qp qn loidle ibndivider vdd vss divider
 xdriverip in vgate loip lonbias lopbias vdd vss lo_driver
 xdriverin ip vgate loin lonbias lopbias vdd vss lo_driver
@@ -40,6 +41,10 @@ xwqp qp vss cparasitic c=20f
 xwqn qn vss cparasitic c=20f
 xwclkp clkp vss cparasitic c=10f
 xwclkn clkn vss cparasitic c=10f
+xwpclkp pclkp vss cparasitic c=10f
+xwpclkn pclkn vss cparasitic c=10f
+xwprep prep vss cparasitic c=10f
+xwpren pren vss cparasitic c=10f
 xwvgate vgate vss cparasitic c=30f
 xwlonbias lonbias vss cparasitic c=20f
 xwlopbias lopbias vss cparasitic c=20f

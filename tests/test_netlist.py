@@ -128,7 +128,7 @@ def test_switch_dc_fails_without_signoff_variables(monkeypatch, capsys):
 def test_switch_dc_fails_on_a_netlist_without_switches(monkeypatch, tmp_path, capsys):
     from tinsel_iq import switch_dc
     netlist = tmp_path / "cells.spice"
-    ports = "rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd vss"
+    ports = "rfp rfn lo2p lo2n ibias lo_hold pre_on mux_div2 mux_div4 outip outin outqp outqn vdd vss"
     netlist.write_text(f".subckt tinsel_iq {ports}\nxn rfp lo2p vss vss sg13_lv_nmos w=1u l=1u\n"
                        ".ends tinsel_iq\n")
     monkeypatch.setattr(switch_dc, "UPPER_LEVELS", [])
@@ -176,7 +176,7 @@ def test_held_phase_bench_keeps_the_top_level_connections():
 
     top = parse_subcircuits([TOP.read_text()])["tinsel_iq"][1]
     kept = {tuple("0" if word == "vss" else word for word in words) for words in top
-            if model(words) not in ("level_converter", "divider", "lo_driver")}
+            if model(words) not in ("level_converter", "prescaler", "divider", "lo_driver")}
     bench = ".subckt bench\n" + (ROOT / "bench" / "iq_balance.sp").read_text().split("\n", 1)[1]
     bench = bench.replace("\n.end\n", "\n.ends bench\n")
     placed = {tuple(words) for words in parse_subcircuits([bench])["bench"][1]}
@@ -190,7 +190,7 @@ def test_held_phase_bench_keeps_the_top_level_connections():
 def test_stimulus_names_the_top_level_ports():
     from tinsel_iq.switch_dc import STIMULUS, top_nets
     nets = top_nets((ROOT / STIMULUS).read_text())
-    assert nets[-2:] == ["vdd", "0"] and len(nets) == 11
+    assert nets[-2:] == ["vdd", "0"] and len(nets) == 15
     with pytest.raises(NetlistError, match="no xdut"):
         top_nets("title\nvdd vdd 0 1.2\n.end\n")
 

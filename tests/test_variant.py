@@ -10,8 +10,8 @@ from tinsel_iq.variant import read_subcircuit, split_supplies, with_ports
 
 ROOT = Path(__file__).parent.parent
 TOP = (ROOT / "circuit" / "tinsel_iq.spice").read_text()
-BLOCKS = ["bias", "rf", "core", "cmfbi", "cmfbq", "replica", "opampi", "opampq", "level", "divider",
-          "driverip", "driverin", "driverqp", "driverqn"]
+BLOCKS = ["bias", "rf", "core", "cmfbi", "cmfbq", "replica", "opampi", "opampq", "level", "prescaler",
+          "divider", "driverip", "driverin", "driverqp", "driverqn"]
 
 
 def test_probed_top_level_keeps_every_connection():
@@ -62,7 +62,7 @@ def test_supply_stimulus_is_rewired():
     wired = supply.wire_stimulus(stimulus, ports)
     lines = wired.splitlines()
     dut = [line for line in lines if line.startswith("xdut")]
-    assert dut == ["xdut rfp rfn lo2p lo2n ibias outip outin outqp outqn vdd 0 "
+    assert dut == ["xdut rfp rfn lo2p lo2n ibias 0 0 vdd 0 outip outin outqp outqn vdd 0 "
                    "supply_bias supply_core tinsel_iq_supplies"]
     assert "vblock_bias vdd supply_bias 0" in lines and "vblock_core vdd supply_core 0" in lines
     with pytest.raises(NetlistError, match="0 xdut"):

@@ -7,7 +7,7 @@ from pathlib import Path
 from tinsel_iq.measure import MeasurementError, check_run_log
 
 TOP = Path("circuit/tinsel_iq.spice")
-UPPER_LEVELS = [Path("circuit/divider.spice")]
+UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/prescaler.spice")]
 
 
 def signoff_environment():

@@ -24,7 +24,7 @@ from tinsel_iq.model import ModelError, estimate, feedback_impedance, loop_margi
 BLOCK_DECKS = ("bench/core.sp", "bench/model_gm_noise.sp", "bench/model_opamp.sp", "bench/model_feedback.sp")
 TRANSIENT_DECK = Path("bench/model_gain.sp")
 TOP_LEVEL = Path("circuit/tinsel_iq.spice")
-UPPER_LEVELS = (Path("circuit/divider.spice"),)
+UPPER_LEVELS = (Path("circuit/divider.spice"), Path("circuit/prescaler.spice"))
 NOISE_IF_HZ = 5e6
 GAIN_IF_HZ = 10e6
 TONE_HZ = 5e6

@@ -22,7 +22,7 @@ from tinsel_iq.netlist import (NetlistError, branches, far_end, flatten, instanc
                                logical_lines, parse_subcircuits, read_texts, switches)
 
 STIMULUS = Path("bench/switch_dc.sp")
-UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/tinsel_iq.spice")]
+UPPER_LEVELS = [Path("circuit/divider.spice"), Path("circuit/prescaler.spice"), Path("circuit/tinsel_iq.spice")]
 GATE_NETS = {f"xdut.{name}" for name in ("loip", "loin", "loqp", "loqn")}
 BASEBAND_NETS = {f"xdut.{name}" for name in ("bbip", "bbin", "bbqp", "bbqn")}
 WINDOW_CYCLES = 24
