@@ -17,6 +17,7 @@ SHEET_NOISE = $(PYTHON) -m tinsel_iq.model --lo 2.4e9 --if 5e6 --spectrum $(RUNS
 
 .PHONY: deps typ corners mc noise pytest test release lock clean core-gds core-netlist core-pex loop-step rf-pins supply
 .PHONY: lo-band lo-budget
+.PHONY: logic flow cosim
 .PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
 
 deps:
@@ -65,6 +66,17 @@ lo-band: deps core-netlist
 lo-budget: deps core-netlist
 	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/lo_budget
 	$(PYTHON) -m tinsel_iq.lo_budget $(RUNS)/lo_budget -j $(JOBS)
+
+# the control block: its testbench on RTL and gates, its OpenROAD flow, and its d_cosim deck
+logic: deps
+	$(PYTHON) -m tinsel_iq.logic_bench build/logic
+
+flow:
+	flow/run_flow.sh build/flow
+
+cosim:
+	$(PYTHON) -m tinsel_iq.cosim build/cosim
+	cd bench && ngspice -b control_cosim.sp
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
