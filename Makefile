@@ -13,12 +13,13 @@ SHEET_FLO = $(SIGNOFF) sim $(CONFIG) demod --corner tt --at flo=$(FLOS) --sample
 SHEET_IF = $(SIGNOFF) sim $(CONFIG) if_sweep --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/sheet_if
 SHEET_LOOP = $(SIGNOFF) sim $(CONFIG) tia_loop --corner tt --samples 0 -j 1 --out $(RUNS)/sheet_tia_loop
 SHEET_LO_PHASE = $(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 30 -j $(JOBS) --out $(RUNS)/sheet_lo_phase
+SHEET_MODE = $(SIGNOFF) sim signoff/crossings.toml mode_change --corner ss_cold_hv --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/sheet_mode
 SHEET_NOISE = $(PYTHON) -m tinsel_iq.model --lo 2.4e9 --if 5e6 --spectrum $(RUNS)/sheet_noise/spectrum.csv
 
 .PHONY: deps typ corners mc noise pytest test release lock clean core-gds core-netlist core-pex loop-step rf-pins supply
-.PHONY: lo-band lo-budget
+.PHONY: lo-band lo-budget lo-duty div4-low mode-cosim
 .PHONY: logic flow cosim
-.PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
+.PHONY: plots draw sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise sheet-mode
 
 deps:
 	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
@@ -62,6 +63,25 @@ lo-band: deps core-netlist
 	done; \
 	exit $$status
 
+# the divide-by-two mode's LO phase at tt and 2.4 GHz LO with a 2flo input of 49 % duty, beside
+# the divide-by-four row's 45 %: a copy of the nominal deck with the input duty changed
+lo-duty: deps core-netlist
+	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/lo_duty
+	cd $(RUNS)/lo_duty/spec/lo_phase/tt_flo_2400000000.0 && cp ../../../spice/.spiceinit . && \
+		sed 's/^\.param duty=0\.5$$/.param duty=0.49/' run.sp > run_duty49.sp && \
+		grep -q '^\.param duty=0\.49$$' run_duty49.sp && ngspice -b run_duty49.sp > run_duty49.log && \
+		grep -E '^(phase_err_deg|duty_pct) ' run_duty49.log
+
+# the mode change with d_cosim inside the whole-circuit transient, beside the replayed run of CI
+mode-cosim: deps core-netlist build/cosim/control_cosim.inc
+	$(SIGNOFF) sim signoff/crossings.toml mode_change_cosim --corner ss_cold_hv --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/mode_cosim
+
+# divide-by-four gain at 0.45 GHz LO at the corners that CI leaves out
+div4-low: deps core-netlist
+	for corner in ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) demod_div4 --corner $$corner --at flo=0.45e9 --samples 0 -j 1 --out $(RUNS)/div4_low_$$corner || exit 1; \
+	done
+
 # per-stage sigma of the LO phase from one-device perturbation runs at tt and 2.4 GHz LO
 lo-budget: deps core-netlist
 	$(SIGNOFF) sim $(CONFIG) lo_phase --corner tt --at flo=2.4e9 --samples 0 -j 1 --out $(RUNS)/lo_budget
@@ -74,20 +94,23 @@ logic: deps
 flow:
 	flow/run_flow.sh build/flow
 
-cosim:
-	$(PYTHON) -m tinsel_iq.cosim build/cosim
+cosim: build/cosim/control_cosim.inc
 	cd bench && ngspice -b control_cosim.sp
+
+# the mode-change bench includes the control block's synthesized netlist from here
+build/cosim/control_cosim.inc: rtl/control.sv tinsel_iq/cosim.py tinsel_iq/logic.py
+	$(PYTHON) -m tinsel_iq.cosim build/cosim
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: pytest core-netlist
+test: pytest core-netlist build/cosim/control_cosim.inc
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending, the figures not met yet:"
 	@cat signoff/pending
 
 # the release bars on every configuration; a configuration that fails does not stop the others
-release: pytest core-netlist
+release: pytest core-netlist build/cosim/control_cosim.inc
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config --release || status=1; done; \
 		echo "signoff/pending, the figures not met yet:"; cat signoff/pending; exit $$status
 
@@ -111,7 +134,7 @@ core-pex: core-netlist
 	$(SIGNOFF) sim signoff/tinsel_iq.toml demod --corner tt --at flo=2.4e9 -j 1
 
 # datasheet curves into doc/curves, from the runs below
-plots: sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise
+plots: sheet-flo sheet-if sheet-loop sheet-lo-phase sheet-noise sheet-mode
 	$(PYTHON) -m tinsel_iq.plots
 
 # the same from the runs already in build/signoff
@@ -136,6 +159,10 @@ sheet-loop: deps core-netlist
 sheet-lo-phase: deps core-netlist
 	$(SHEET_LO_PHASE) || echo "lo_phase: the row is not met, see signoff/pending"
 	echo '$(SHEET_LO_PHASE)' > $(RUNS)/sheet_lo_phase/command
+
+sheet-mode: deps core-netlist build/cosim/control_cosim.inc
+	$(SHEET_MODE)
+	echo '$(SHEET_MODE)' > $(RUNS)/sheet_mode/command
 
 sheet-noise: deps core-netlist
 	rm -rf $(RUNS)/sheet_noise

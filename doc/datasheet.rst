@@ -9,6 +9,8 @@ tinsel-iq is an inductorless I/Q passive-mixer demodulator for multiband direct-
     (MIM, rppd bias)    └─ Gm(Q) ─ quad(Q) ─ TIA(Q) ─ outqp,outqn
                             │ core: two Gm and two quads, drawn as one cell
     lo2p,lo2n ─ level_converter ─ divider (CML ÷2) ─ 4 × lo_driver ─ switch gates
+                   └─ prescaler (÷2) ─┘ ÷4 mode, through the converter's multiplexer
+    clk,rst_n,div4 ─ control (sg13g2 cells) ─ lo_hold, pre_on, multiplexer select
     ibias ─ bias (mirrors, vcm) ─ every block;  replica ─ switch gate bias
 
 Ports
@@ -28,7 +30,10 @@ Ports
      - RF, AC-coupled inside, DC level set inside; gain and noise are referred to these pins
    * - lo2p, lo2n
      - input
-     - 2fLO, 1.4 to 5.0 GHz, rail-to-rail differential square wave
+     - 2fLO, 1.4 to 5.0 GHz, rail-to-rail differential square wave; 4fLO in ÷4 mode
+   * - clk, rst_n, div4
+     - input
+     - control clock (10 to 50 MHz), reset and division mode, CMOS at vdd (Modes and control)
    * - ibias
      - input
      - 50 µA reference current into the IP, from the host
@@ -197,6 +202,112 @@ The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over
 The switch gates are AC-coupled onto the replica bias and swing above vdd. Every LO driver rests high while 2fLO is stopped, so that the first edge after a start pulls its gate down. The largest gate-source voltage of any switch, in a run that stops 2fLO three times and starts it again (lo_restart bench, gate_vgs row of the crossings), is given in the crossings table above. It stays within the kit's 1.65 V at ss and ff, −40 °C and 1.32 V.
 
 The divider comes to rest while 2fLO is stopped. Its clock is AC-coupled, so within a few nanoseconds of a stop both clock gates sit at one bias and the two latches would run on as a ring. The detector's loads stop it: over the last 5 ns of each stop in lo_restart its I outputs swing 16 µV at ss and ff, −40 °C, 1.32 V (lo_rest row of the crossings, at most 10 mV), and the switch gates 0.066 V and 0.060 V (rest_div_v and rest_gate_v, ``signoff sim signoff/crossings.toml lo_restart``).
+
+Modes and control
+-----------------
+
+A control block sets the LO chain's division mode. In ÷2 mode (div4 low, the state after reset, which every other figure of this datasheet judges) lo2p/lo2n carry 2fLO, as above. In ÷4 mode they carry 4fLO, 1.4 to 5.0 GHz, for LO from 0.35 to 1.25 GHz. A CML prescaler of two of the divider's latches then divides the 4fLO by two on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. The prescaler takes its clock from a stage of its own on the level converter's input gates, which replaces stage 1 in ÷4 mode, and its output drives the second input of the converter's last stage, which is the multiplexer. Each input of the multiplexer has its own tail, which a transmission gate connects to the reference or holds off, so neither mode has an added device in its signal path. In ÷2 mode the prescaler's clock devices and its stage are off.
+
+The control block is synchronous logic of 13 flip-flops in the kit's sg13g2 standard cells at vdd (rtl/control.sv), clocked by the host. Its outputs drive the LO chain straight from flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - control clock from the host, 10 to 50 MHz, CMOS at vdd
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flip-flops
+   * - div4
+     - input
+     - 0: ÷2 mode, LO 0.7 to 2.5 GHz; 1: ÷4 mode, LO 0.35 to 1.25 GHz; synchronised by two flip-flops
+   * - lo_hold
+     - internal
+     - high while the clock into the divider is stopped; also closes the divider's quench loads
+   * - pre_on
+     - internal
+     - prescaler and its converter stage on (÷4 mode)
+   * - mux_div2, mux_div4
+     - internal
+     - tail of the multiplexer's ÷2 or ÷4 input on, never both in a sequence
+
+A change of div4 runs one sequence. Counted in rising edges of clk:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Edge
+     - At 50 MHz
+   * - div4 changes
+     - 
+     - 
+   * - lo_hold rises, both multiplexer tails off
+     - the third edge after the change (two to three periods later)
+     - 40 to 60 ns
+   * - pre_on takes the new mode
+     - two edges later
+     - 40 ns later
+   * - the new mode's multiplexer tail on, lo_hold falls
+     - two edges later
+     - 40 ns later
+   * - switch gates at 90 % of their swing
+     - 
+     - 3.3 to 4.3 ns after the release into ÷4 mode, 8.2 to 9.7 ns into ÷2 mode
+
+A div4 change during a sequence is taken up after it ends. A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start of every run, and a reset that arrives in ÷4 mode is a frequency step without a rest. The release of rst_n passes two flip-flops, and the block acts from the third edge after it. Under a reset in ÷4 mode mux_div2 rises 20 to 44 ps before mux_div4 falls (static timing of the routed block), which briefly adds the two inputs of the multiplexer.
+
+The whole circuit with the control block acting is the mode_change bench (``signoff sim signoff/crossings.toml mode_change``): 2fLO runs at 4.8 GHz throughout, so the LO is 2.4 GHz in ÷2 mode and 1.2 GHz in ÷4 mode, and an RF tone sits 25 MHz above each. Reset is released with div4 high, div4 falls and rises again, and a reset comes in ÷4 mode. The control block's outputs come from d_cosim of its synthesized netlist under Icarus on the same stimulus and are replayed into the whole-circuit transient, since it has no input from the analog part. The largest gate-source voltage of any switch over the run is 1.254 V at ss, −40 °C, 1.32 V and 1.153 V at ff, −40 °C, 1.32 V (gate_vgs_mode row, at most 1.65 V). Each stop leaves the divider in the same state, its I output high, before the quench takes both outputs down within about 4 ns, at both corners and for stops in either mode. The other state arises only from a stop of 2fLO, which the lo_restart bench covers. The run with d_cosim inside the whole-circuit transient read 1.2545 V at ss, −40 °C, 1.32 V, against 1.2532 V for the replayed run of the same deck (``make mode-cosim``).
+
+.. image:: curves/mode_change.png
+   :alt: lo_hold, pre_on, the I switch gates and the I output across the mode changes and the reset
+
+Rows of the ÷4 mode (signoff/tinsel_iq.toml), from single runs at each corner (``signoff sim signoff/tinsel_iq.toml BENCH --corner C --at flo=F --samples 0``) and the 30 samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - Other corners
+     - Limit
+   * - gain_div4, 1.2 GHz LO (demod_div4)
+     - 34.35 dB
+     - 32.57 dB (ss_hot)
+     - at least 28 dB at every corner
+   * - gain_div4_low, 0.45 GHz LO
+     - 
+     - 32.76 dB (ss_hot)
+     - at least 28 dB at tt and ss_hot; ss_cold and ff_hot by ``make div4-low``
+   * - lo_fundamental_div4, 0.35 GHz LO (lo_phase_div4)
+     - 1.387 V
+     - 1.254 V (ss_cold), 1.253 V (ss_hot), 1.512 V (ff_hot)
+     - at least 1.1 V
+   * - lo_phase_div4, 1.2 GHz LO, 4fLO of 45 % duty, 3 sigma of 30 samples
+     - +0.143° without mismatch
+     - −1.58° and +1.74° (σ 0.553°)
+     - within ±2°
+
+The ÷4 path removes most of the phase error that an input duty error gives. At tt without mismatch the ÷4 mode at 1.2 GHz LO reads +0.127°, +0.143° and +0.155° with a 4fLO of 50, 45 and 40 % duty. The ÷2 mode at 2.4 GHz LO reads −0.036°, +0.037° and +0.370° with a 2fLO of 50, 49 and 45 % duty (``make lo-duty`` for 49 %). The level converter's AC couplings and its limiting stages already take most of a duty error out of the ÷2 path, which shows at the divider's clock gates as 49.75 % for a 49 % input.
+
+The routed control block, by the kit's stock OpenROAD flow (``flow/run_flow.sh``, flow_bench) at 50 MHz with a 5 % derate, covers 1,105 µm² of cells on a 100 µm by 100 µm die, with no routing violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup and recovery slack
+     - Hold and removal slack
+   * - slow, 1.08 V, 125 °C
+     - 13.006 ns
+     - 0.353 ns
+   * - fast, 1.32 V, −40 °C
+     - 13.520 ns
+     - 0.093 ns
 
 Supply current
 --------------

@@ -209,25 +209,25 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - blocks power and lo_phase
      - The multiplexer is the level converter's last stage, a second input pair on the same loads and the same tail current, whose tail is off in ÷2 mode. The idle pair is already drawn into the chain, so the budget and the power row carry its load.
      - lo_phase and power rows, which judge ÷2 mode; the per-stage budget in the LO phase note
-     - The idle pair adds 0.045° to the level converter's 0.137° of sigma. The chain draws 8.80 mA at tt and 2.4 GHz LO (lo_phase, ``--corner tt --at flo=2.4e9 --samples 0``, before the hold pair was widened), and the whole IP 31.39 mW in the power row of the clean-clone CI run named in the README. The prescaler and the ÷4 mode are not yet built.
+     - The idle pair adds 0.045° to the level converter's 0.137° of sigma. In ÷2 mode the chain with the prescaler, its own converter stage and the multiplexer's transmission gates draws 8.86 mA at tt and 2.4 GHz LO with a nominal phase of −0.042° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 0``), and the whole IP 31.40 mW with 34.0 dB of gain (``signoff sim signoff/tinsel_iq.toml demod --corner tt --at flo=2.4e9 --samples 0``). The lo_phase row in ÷2 mode is still not met (signoff/pending); its 30 samples with the ÷4 path are in the CI run named in the README.
    * - R16
      - A reset that holds lo_hold keeps the LO stopped for 100 to 200 ns at a 10 MHz control clock, past the 150 ns demod run, whose power then reads low and passes.
      - blocks the typical, gain and power rows once the logic is in the run
      - Reset forces ÷2 mode and the top gain step and leaves lo_hold low, so that the LO runs from the start of every run.
      - demod rows with the control block in the top level; the mode-change bench
-     - Not yet built. The top level has no control block and no lo_hold yet.
+     - The control block's reset forces ÷2 mode with lo_hold low (rtl/control.sv), which its Icarus bench checks on the RTL and the gate-level netlist (logic row). Every binding bench ties the control nets at those reset values. The mode-change bench starts under reset with div4 high: the LO runs from the start, the first hold comes 112 ns in, and a reset at 490 ns in ÷4 mode moves the chain to ÷2 in one step, after which the outputs convert again (gate_vgs_mode row, crossings, ``signoff sim signoff/crossings.toml mode_change``).
    * - R17
      - A differential first driver stage copies the stopped divider, so one driver of each pair rests low and the gates overstress at the restart. An AC-coupled stage rests where its offset puts it.
      - blocks the gate stress rows
      - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, and once held low, meant to stop the divider once in each of its two states. The divider's clock is AC-coupled, so after a stop both clock gates return to one bias and the latches would run on as a ring; a detector on the level converter's input gates closes 1.6 kΩ loads on the divider's outputs while 2fLO is stopped, so the divider comes to rest (lo_rest row) and its outputs fall, which pushes the drivers further toward rest-high. Since the divider quiets within a few ns of each stop, the runs show each driver's rest after a stop in either state rather than a divider held in it.
-     - gate_vgs and lo_rest rows (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs
-     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 16 µV at ff and at ss, −40 °C, 1.32 V (lo_rest row, at most 10 mV), where they swung 0.438 V and 0.294 V before the quench, and the gates 0.060 V and 0.066 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``); with the quench gate_vgs reads 1.199 V and 1.278 V there.
+     - gate_vgs and lo_rest rows (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs; gate_vgs_mode (mode_change) at the same corners
+     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 16 µV at ff and at ss, −40 °C, 1.32 V (lo_rest row, at most 10 mV), where they swung 0.438 V and 0.294 V before the quench, and the gates 0.060 V and 0.066 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``); with the quench gate_vgs reads 1.199 V and 1.278 V there. Across a mode change the control block's lo_hold also closes the divider's quench loads, since 2fLO still runs at the converter's input. The mode-change bench stops the divider three times at a control clock of 48.25 LO periods, so that its first and third stops fall half an LO period apart, and prints the state it stopped in (stop_states); the gate_vgs_mode row holds the largest gate-source voltage across the run at ss and ff, −40 °C, 1.32 V.
    * - R18
      - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
      - breaks CI's time budget
      - The modes' rows use short benches where the physics allows, and each new bench states its CPU cost before it lands.
      - CI CPU time in the README
-     - Not yet built for the modes. The redesigned LO chain itself makes each whole-circuit run slower: one demod run at tt took 192 s of CPU against 130 s with the first cut's chain, on a shared machine.
+     - The ÷4 rows cost, per run at tt on a shared machine: demod_div4 3.7 min, lo_phase_div4 1.1 min at 1.2 GHz and 1.4 min at 0.35 GHz, the mode-change bench about 10 min a corner, the logic bench 3 s and the OpenROAD flow 64 s. With d_cosim inside the whole-circuit transient the mode change took 23 CPU-minutes a corner, so the control block's outputs are replayed from its own d_cosim run (design failure Whole-circuit run with d_cosim inside). ÷4 gain at 0.45 GHz runs at tt and ss_hot in CI and at ss_cold and ff_hot by ``make div4-low``. CI's CPU time is in the README.
    * - R19
      - A change of gain[1:0] from 01 to 10 near a clock edge, with each bit synchronised alone, applies 00 or 11 for a cycle.
      - degrades margin, seen by no row

@@ -173,6 +173,15 @@ Differential first driver stage that lost the swing at ss
 Rest-high bias that sets the driver's first-stage term
    Every driver must rest high while 2fLO is stopped, so the first stage's PMOS leads at rest, and the stage then switches above the middle of the divider's slow rising edge, where its NMOS threshold becomes time on one edge (0.469° of the drivers' 0.583°). A balanced bias cut that term to 0.04 to 0.09°, but the drivers then rested low at every corner.
 
+Prescaler clock beside the idle multiplexer pair
+   The first prescaler took its clock from the level converter's stage 1, which also drives the multiplexer's divide-by-two pair. In divide-by-four mode that pair's tail is off, but its gate-drain capacitance still couples the 4fLO on its gates into the shared outputs, at the same point of every 2fLO crossing. The divider's clock then read 49.45 % duty and the nominal phase −0.76° at tt and 1.2 GHz LO (``signoff sim signoff/tinsel_iq.toml lo_phase_div4 --corner tt --at flo=1.2e9 --samples 0``), and a working copy with that pair's gates tied to vdd read 50.00 % and −0.004°. Fix: a stage of its own for the prescaler's clock on the converter's input gates, switched on in place of stage 1, so the idle pair's gates stay at vdd in divide-by-four mode. The same run then reads +0.143° and 50.29 %.
+
+Prescaler stage too slow for 5 GHz at ss_hot
+   The prescaler's stage first copied stage 1 at half its pair width (1 kΩ loads, 500 µA). Behind the prescaler's 220 fF couplings its outputs swung 0.27 V at ss_hot and 4fLO of 5 GHz, and the prescaler stopped dividing (10 nV of gate fundamental at 1.25 GHz LO, ``lo_phase_div4 --corner ss_hot --at flo=1.25e9``). With 500 Ω loads, 1 mA and stage 1's pair size it gives 1.242 V there, 1.248 V at ss_cold and 1.517 V at ff_hot.
+
+Whole-circuit run with d_cosim inside
+   The mode-change bench first ran the control block's synthesized netlist through d_cosim inside the whole-circuit transient. At ss, −40 °C, 1.32 V that run took 23 CPU-minutes for 550 ns with 20 ps steps, and with gear integration it had not finished after 30 minutes. The first 100 ns of the whole circuit took 160 s of CPU with the control nets tied, 310 s with d_cosim under Icarus and 255 s under Verilator (working copies of the deck, one run each on a shared machine). Any XSPICE event-driven instance changes ngspice's step control: the nominal lo_phase deck at tt rejected 427 time points alone, and 2,849 to 2,874 with a digital inverter added between an input bridge, an output bridge or both, at about twice the CPU time. The control block's only inputs are clk, rst_n and div4, so its outputs do not depend on the analog circuit. The bench (``tinsel_iq/mode_change.py``) now runs the synthesized netlist through d_cosim on the same stimulus first and replays its four outputs into the whole circuit as piecewise-linear sources. The run with d_cosim inside stays as the bench mode_change_cosim, outside CI.
+
 Model
 -----
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from tinsel_iq import demod_post, if_sweep_post
-from tinsel_iq.measure import printed_figures
+from tinsel_iq.measure import MeasurementError, printed_figures, read_wrdata
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PARAMETER = re.compile(rf"(\w+)\s*=\s*({NUMBER})(?=\s|$)")
@@ -20,6 +20,7 @@ CORNER_LINE = re.compile(r"^\* run at (.+)$")
 FC_LINE = re.compile(rf"^#\s*fc_hz\s*=\s*({NUMBER})\s*$")
 NOISE_CORNER_LINE = re.compile(r"^#\s*corner\s*=\s*(\S.*)$")
 
+MODE_COLUMNS = ("loip", "loin", "gate_i", "lo_hold", "pre_on", "out_i", "divider_i")
 LOOPS = ("tdmstopped", "tdmheld", "tcmstopped", "tcmheld")
 NOISE_COLUMNS = ("if_hz", "total_nv", "gm_nv", "opamp_nv", "rf_nv")
 
@@ -373,8 +374,40 @@ def draw_noise(runs, doc):
            f"{command} ({corner or 'the spectrum names no corner'}); referred to the RF pins, double sideband")
 
 
+def draw_mode_change(runs, doc):
+    folder = runs / "sheet_mode"
+    command = read_command(folder)
+    found = bench_runs(folder, "mode_change")
+    if len(found) != 1:
+        raise PlotError(f"{folder}: expected one mode_change run, found {len(found)}")
+    corner = read_conditions(found[0])[0]
+    try:
+        time, waves = read_wrdata(found[0] / "mode_change.txt", MODE_COLUMNS)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
+    nanoseconds = time * 1e9
+    fig, axes = figure(rows=3, height=6.0)
+    control, gate, output = axes[0, 0], axes[1, 0], axes[2, 0]
+    control.plot(nanoseconds, waves["lo_hold"], "C3", linewidth=1.0, label="lo_hold")
+    control.plot(nanoseconds, waves["pre_on"], "C0", linewidth=1.0, label="pre_on (divide-by-four)")
+    control.set_ylabel("control (V)")
+    control.legend(fontsize=7, loc="upper right")
+    gate.plot(nanoseconds, waves["loip"], "k", linewidth=0.4, label="loip")
+    gate.plot(nanoseconds, waves["loin"], "C1", linewidth=0.4, label="loin")
+    gate.set_ylabel("I switch gates (V)")
+    gate.legend(fontsize=7, loc="lower right")
+    output.plot(nanoseconds, waves["out_i"] * 1e3, "k", linewidth=0.8)
+    output.set_ylabel("I output (mV)")
+    output.set_xlabel("time (ns)")
+    for axis in (control, gate, output):
+        axis.grid(alpha=0.3)
+    finish(fig, doc / "mode_change.png", "A mode change each way and a reset in divide-by-four mode",
+           f"{command} ({corner}); 2fLO at 4.8 GHz throughout, tones at 2.45 and 1.25 GHz, "
+           "so the output carries 50 MHz in either mode")
+
+
 DRAW = {"gain-lo": draw_gain_lo, "gain-if": draw_gain_if, "tia-loop": draw_tia_loop,
-        "lo-phase": draw_lo_phase, "noise": draw_noise}
+        "lo-phase": draw_lo_phase, "noise": draw_noise, "mode-change": draw_mode_change}
 
 
 def main(argv=None):

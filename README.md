@@ -7,6 +7,8 @@ tinsel-iq is an inductorless I/Q passive-mixer demodulator for multiband direct-
  (MIM, rppd bias)    └─ Gm(Q) ─ quad(Q) ─ TIA(Q) ─ outqp,outqn
                          │ core: two Gm and two quads
  lo2p,lo2n ─ level_converter ─ divider (CML ÷2) ─ 4 × lo_driver ─ switch gates
+                └─ prescaler (÷2) ─┘ ÷4 mode, through the converter's multiplexer
+ clk,rst_n,div4 ─ control (sg13g2 cells) ─ lo_hold, pre_on, multiplexer select
  ibias ─ bias (mirrors, vcm) ─ every block;  replica ─ switch gate bias
 ```
 
@@ -18,11 +20,27 @@ Two matched common-mode loops hold the switch DC current near zero. The TIA's ow
 |---|---|---|
 | vdd, vss | supply | 1.2 V, 1.08 to 1.32 V |
 | rfp, rfn | input | RF, AC-coupled inside; gain is referred to these pins |
-| lo2p, lo2n | input | 2fLO, 1.4 to 5.0 GHz, rail-to-rail differential square wave |
+| lo2p, lo2n | input | 2fLO, 1.4 to 5.0 GHz, rail-to-rail differential square wave; 4fLO in ÷4 mode |
+| clk | input | control clock from the host, 10 to 50 MHz, CMOS at vdd |
+| rst_n | input | asynchronous reset, active low, released through two flip-flops; sets ÷2 mode |
+| div4 | input | 0: ÷2 mode, LO 0.7 to 2.5 GHz; 1: ÷4 mode, 4fLO on lo2p/lo2n, LO 0.35 to 1.25 GHz |
 | ibias | input | 50 µA reference current into the IP, from the host |
 | outip, outin, outqp, outqn | output | baseband I and Q, common mode at vcm |
 
 With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted channel at +IF.
+
+## Modes and control
+
+In ÷2 mode (div4 low, the state after reset) lo2p/lo2n carry 2fLO. In ÷4 mode they carry 4fLO, and a CML prescaler of two of the divider's latches, behind a level-converter stage of its own, feeds the divider through the converter's last stage, which is a two-input multiplexer. The prescaler divides on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. A control block in the kit's standard cells (rtl/control.sv, 13 flip-flops) synchronises div4 and rst_n with two flip-flops each and runs a change of mode as one sequence, counted in rising edges of clk:
+
+| Step | Edge | At 50 MHz |
+|---|---|---|
+| lo_hold rises and both multiplexer tails go off, which stops the divider's clock and closes its quench loads | third edge after div4 changes | 40 to 60 ns after the change |
+| the prescaler is switched on or off (pre_on) | two edges later | 40 ns later |
+| the new mode's multiplexer tail goes on and lo_hold falls | two edges later | 40 ns later |
+| the switch gates reach 90 % of their swing | | within 4.3 ns (into ÷4) and 9.7 ns (into ÷2) of the release |
+
+A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start, and the block acts from the third edge after rst_n rises. Every binding row judges the circuit with the control nets at their reset values. The block's own bench, its OpenROAD flow and a whole-circuit mode-change bench are in signoff/tinsel_iq.toml and signoff/crossings.toml; the datasheet (Modes and control) holds the sequence, the ÷4 rows and the routed block's slack and area.
 
 ## Results
 
@@ -71,7 +89,7 @@ The doc folder holds the datasheet (Datasheet), the design review with the runs 
     make core-gds  # draws the core into build/gds/core.gds
     make core-pex  # extracts the core, then Cpar and the gain at tt on the extracted core
 
-`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. `make noise LO=2.4e9` runs the model's .noise block runs (the Gm with rf_input, the op-amp and Rf) and prints the input noise estimate at 5 MHz, the flicker corner and each term, with both op-amp factors and the factor of a transistor run (`python -m tinsel_iq.model --lo 2.4e9 --if 5e6` gives the estimate alone). Three benches in signoff/tinsel_iq.toml have no row and are run at tt by their own targets: `make loop-step` steps the current into the I TIA inputs with the LO chain running (tia_step) and runs tia_loop beside it, `make rf-pins` gives the input impedance at the RF pins and the gain from the source EMF at 0.9 and 2.4 GHz LO (rf_pins), and `make supply` gives the supply current of every block at 2.4 GHz LO (supply). `make plots` makes the datasheet runs at tt (each in its own folder under build/signoff, with the command that made it) and draws their curves into doc/curves, and `make draw` redraws them from the runs already there. Each target installs the Python packages that it needs (numpy, scipy, pytest, matplotlib).
+`make corners` and `make mc` run the benches over the corners and over 30 fixed-seed mismatch samples. `make noise LO=2.4e9` runs the model's .noise block runs (the Gm with rf_input, the op-amp and Rf) and prints the input noise estimate at 5 MHz, the flicker corner and each term, with both op-amp factors and the factor of a transistor run (`python -m tinsel_iq.model --lo 2.4e9 --if 5e6` gives the estimate alone). Three benches in signoff/tinsel_iq.toml have no row and are run at tt by their own targets: `make loop-step` steps the current into the I TIA inputs with the LO chain running (tia_step) and runs tia_loop beside it, `make rf-pins` gives the input impedance at the RF pins and the gain from the source EMF at 0.9 and 2.4 GHz LO (rf_pins), and `make supply` gives the supply current of every block at 2.4 GHz LO (supply). `make plots` makes the datasheet runs at tt (each in its own folder under build/signoff, with the command that made it) and draws their curves into doc/curves, and `make draw` redraws them from the runs already there. `make logic` runs the control block's testbench on its RTL and its gate-level netlist, `make flow` routes it, and `make cosim` builds its d_cosim model and runs it alone (bench/control_cosim.sp). `make lo-duty` gives the ÷2 mode's LO phase with a 2fLO of 49 % duty, `make div4-low` the ÷4 gain at 0.45 GHz LO at the corners that CI leaves out, and `make mode-cosim` the mode change with d_cosim inside the whole-circuit transient. Each target installs the Python packages that it needs (numpy, scipy, pytest, matplotlib).
 
 ## Sign-off
 
@@ -92,5 +110,7 @@ The core (both Gm stages and both quads) is drawn by layout/core.py, a klayout.d
 | bench/ | ngspice decks, one a bench, and the model's block-run decks (model_*.sp) |
 | tinsel_iq/ | the model of gain and noise (model.py) and its block runs (model_runs.py), measurement code (tone gain and phase, I/Q figures, switch currents found by connectivity, power-up settling, step response, input impedance), the top-level variants that the command benches write, and the datasheet's plots, tables and area estimate |
 | tests/ | pytest cases of the measurement code; tests/cases holds inputs written for them, tests/faults the planted faults |
+| rtl/ | the control block (control.sv) and its self-checking Icarus testbench |
+| flow/ | the script and settings that run the kit's stock OpenROAD flow on the control block into build/flow |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet with its curves (doc/curves) and generated tables, design review, headroom table and design notes |
