@@ -15,9 +15,12 @@ iref vdd ibias pwl(0 0 {tramp} 50u)
 rsp rfp 0 100
 rsn rfn 0 100
 
-* 2flo at the slowest clock of the range, or stopped
-vlop losp 0 pulse(0 {running*vdd} {tramp} 25p 25p {0.5/fclk-25p} {1/fclk})
-vlon losn 0 pulse({running*vdd} 0 {tramp} 25p 25p {0.5/fclk-25p} {1/fclk})
+* 2flo at the slowest clock of the range, or stopped. A stopped clock starts
+* after the run, so that its edges set no breakpoints: they held every step
+* under 100 ps and took three times the steps of a run without them.
+.param tclock={running > 0 ? tramp : 1}
+vlop losp 0 pulse(0 {running*vdd} {tclock} 25p 25p {0.5/fclk-25p} {1/fclk})
+vlon losn 0 pulse({running*vdd} 0 {tclock} 25p 25p {0.5/fclk-25p} {1/fclk})
 rlop losp lo2p 50
 rlon losn lo2n 50
 
@@ -35,6 +38,9 @@ rqn outqn 0 10k
 .save v(xdut.vcm) v(outip) v(outin) v(outqp) v(outqn)
 .save v(xdut.xcore.gmip) v(xdut.xcore.gmin) v(xdut.xcore.gmqp) v(xdut.xcore.gmqn)
 * steps up to 100 ps: at tt a 20 ps limit gave the same settling to 0.1 ns
+* reltol 3e-3 takes two thirds of the steps of 1e-3 while 2flo runs, and moved
+* the settling by under 0.5 ns at tt and ss_hot
+.options reltol=3e-3
 .tran 20p 700n 0 100p
 
 .control
