@@ -28,9 +28,14 @@ BASEBAND_NETS = {f"xdut.{name}" for name in ("bbip", "bbin", "bbqp", "bbqn")}
 WINDOW_CYCLES = 24
 
 # kept short for the one-minute run: at tt a switch's signed DC moves by under 0.05 uA
-# between a window from 20 ns and one from 30 ns, and by 0.02 uA between 10 ps and 5 ps steps
+# between a window from 20 ns and one from 30 ns
 SETTLE_S = 20e-9
-MAX_STEP_S = 10e-12
+
+# 20 ps steps at reltol 3e-3 take two thirds of the iterations of 10 ps steps at 1e-3,
+# and moved a switch's signed DC by at most 0.12 uA over the nominal run and three
+# samples at tt (10 ps against 5 ps: 0.02 uA)
+MAX_STEP_S = 20e-12
+RELTOL = 3e-3
 
 
 def dc_average(time, values, start, stop):
@@ -105,6 +110,7 @@ def build_deck(header, netlist, stimulus_text, vectors, stop):
     lines += [f".include {path.resolve()}" for path in UPPER_LEVELS]
     lines += body
     lines += [f".save {vector}" for vector in vectors]
+    lines += [f".options reltol={RELTOL:.6g}"]
     lines += [f".tran {MAX_STEP_S:.6g} {stop:.6g}", ".control", "run",
               "wrdata switch_dc.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
