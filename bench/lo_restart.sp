@@ -91,8 +91,10 @@ rtin bbin vcm 2.2k
 rtqp bbqp vcm 2.2k
 rtqn bbqn vcm 2.2k
 
-.options method=gear reltol=1e-4
-.tran 5p {tstop}
+* reltol 1e-3 with 4 ps steps takes 0.8 of the iterations of reltol 1e-4 with
+* 5 ps steps, and moved the gate-source peak by under 0.3 mV at ss_cold_hv and ff_cold
+.options method=gear reltol=1e-3
+.tran 4p {tstop}
 .save v(loip) v(loin) v(loqp) v(loqn) v(xcore.gmip) v(xcore.gmin) v(xcore.gmqp) v(xcore.gmqn)
 .save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ip) v(in)
 
