@@ -37,9 +37,12 @@ cqn outqn 0 2p
 rqn outqn 0 10k
 
 .save v(vdd) v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
-* Steps up to 10 ps. At tt a 5 ps limit moved the gain by 0.02 dB and the
-* I/Q phase by 0.01 deg, at 1.7 times the run time.
-.tran 5p 150n 0 10p
+* Steps up to 15 ps at reltol 3e-3 take 0.8 of the iterations of 10 ps at
+* reltol 1e-3, and moved the gain by under 0.02 dB and the power by under
+* 0.02 mW at tt, ss_cold and ss_hot. 20 ps moved the gain by 0.03 dB at ss_hot
+* with bcs passives, and 10 ps against 5 ps moved it by 0.02 dB at tt.
+.options reltol=3e-3
+.tran 5p 150n 0 15p
 
 .control
 run

@@ -91,8 +91,11 @@ rtin bbin vcm 2.2k
 rtqp bbqp vcm 2.2k
 rtqn bbqn vcm 2.2k
 
-.options method=gear reltol=1e-4
-.tran 3p {tstop}
+* reltol 1e-3 with steps up to 5 ps takes 0.6 of the run time of reltol 1e-4
+* with 3 ps steps, and moves the phase by under 0.005 deg and the gate
+* fundamental by under 1.2 mV at tt and ss_hot, from 0.7 to 2.5 GHz LO
+.options method=gear reltol=1e-3
+.tran 3p {tstop} 0 5p
 .save v(loip) v(loin) v(loqp) v(loqn) v(xdivider.phasep) v(xdivider.phasen) i(vsupply)
 
 * fundamentals of the differential i and q gate voltages
