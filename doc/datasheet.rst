@@ -257,11 +257,11 @@ A change of div4 runs one sequence. Counted in rising edges of clk:
      - 40 ns later
    * - switch gates at 90 % of their swing
      - 
-     - 3.3 to 4.3 ns after the release into ÷4 mode, 8.2 to 9.7 ns into ÷2 mode
+     - 3.2 to 4.3 ns after the release into ÷4 mode, 8.4 to 9.7 ns into ÷2 mode (mode_change at ss and ff, −40 °C, 1.32 V)
 
 A div4 change during a sequence is taken up after it ends. A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start of every run, and a reset that arrives in ÷4 mode is a frequency step without a rest. The release of rst_n passes two flip-flops, and the block acts from the third edge after it. Under a reset in ÷4 mode mux_div2 rises 20 to 44 ps before mux_div4 falls (static timing of the routed block), which briefly adds the two inputs of the multiplexer.
 
-The whole circuit with the control block acting is the mode_change bench (``signoff sim signoff/crossings.toml mode_change``): 2fLO runs at 4.8 GHz throughout, so the LO is 2.4 GHz in ÷2 mode and 1.2 GHz in ÷4 mode, and an RF tone sits 25 MHz above each. Reset is released with div4 high, div4 falls and rises again, and a reset comes in ÷4 mode. The control block's outputs come from d_cosim of its synthesized netlist under Icarus on the same stimulus and are replayed into the whole-circuit transient, since it has no input from the analog part. The largest gate-source voltage of any switch over the run is 1.254 V at ss, −40 °C, 1.32 V and 1.153 V at ff, −40 °C, 1.32 V (gate_vgs_mode row, at most 1.65 V). Each stop leaves the divider in the same state, its I output high, before the quench takes both outputs down within about 4 ns, at both corners and for stops in either mode. The other state arises only from a stop of 2fLO, which the lo_restart bench covers. The run with d_cosim inside the whole-circuit transient read 1.2545 V at ss, −40 °C, 1.32 V, against 1.2532 V for the replayed run of the same deck (``make mode-cosim``).
+The whole circuit with the control block acting is the mode_change bench (``signoff sim signoff/crossings.toml mode_change``): 2fLO runs at 4.8 GHz throughout, so the LO is 2.4 GHz in ÷2 mode and 1.2 GHz in ÷4 mode, and an RF tone sits 50 MHz above each. Reset is released with div4 high, so a ÷2 to ÷4 change follows at once, div4 then falls and rises again, and a reset comes in ÷4 mode, in 475 ns with a 50 MHz control clock. The control block's outputs come from d_cosim of its synthesized netlist under Icarus on the same stimulus and are replayed into the whole-circuit transient, since the block has no input from the analog part. The largest gate-source voltage of any switch over the run is 1.236 V at ss, −40 °C, 1.32 V and 1.132 V at ff, −40 °C, 1.32 V (gate_vgs_mode row, at most 1.65 V). The divider's I output 1 ns into each of the three stops reads +45, +50 and −45 mV at ss and −147, −11 and −147 mV at ff, so the run stops it in both of its states at ss and in one at ff; the quench then takes both outputs down within about 4 ns. lo_restart stops it in each state at both corners. The I output's 50 MHz tone reads 9.1 mV before the first change, 22.4 mV in ÷4 mode after it, 6.4 mV 11 ns after the return to ÷2 and 9.8 mV after the reset at ss (9.1, 20.6, 4.8 and 8.8 mV at ff); the gain from the source EMF is lower at 2.4 GHz because of the Gm input capacitance (Conversion gain). An earlier 550 ns version of the deck read 1.2536 V at ss, −40 °C, 1.32 V replayed and 1.2538 V with d_cosim inside the whole-circuit transient (``make mode-cosim`` runs the latter).
 
 .. image:: curves/mode_change.png
    :alt: lo_hold, pre_on, the I switch gates and the I output across the mode changes and the reset

@@ -221,13 +221,13 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - blocks the gate stress rows
      - Every driver keeps an AC-coupled first stage whose bias makes it rest high whatever the divider's state. lo_restart stops 2fLO twice with its input held high 39 clock periods apart, and once held low, meant to stop the divider once in each of its two states. The divider's clock is AC-coupled, so after a stop both clock gates return to one bias and the latches would run on as a ring; a detector on the level converter's input gates closes 1.6 kΩ loads on the divider's outputs while 2fLO is stopped, so the divider comes to rest (lo_rest row) and its outputs fall, which pushes the drivers further toward rest-high. Since the divider quiets within a few ns of each stop, the runs show each driver's rest after a stop in either state rather than a divider held in it.
      - gate_vgs and lo_rest rows (lo_restart) at ss and ff, −40 °C, 1.32 V; ``python3 -m tinsel_iq.lo_budget RUN --bench lo_restart --move ...`` with every first-stage instance of all four drivers moved by 3 sigma of threshold, both signs; gate_vgs_mode (mode_change) at the same corners
-     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 16 µV at ff and at ss, −40 °C, 1.32 V (lo_rest row, at most 10 mV), where they swung 0.438 V and 0.294 V before the quench, and the gates 0.060 V and 0.066 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``); with the quench gate_vgs reads 1.199 V and 1.278 V there. Across a mode change the control block's lo_hold also closes the divider's quench loads, since 2fLO still runs at the converter's input. The mode-change bench stops the divider three times at a control clock of 48.25 LO periods, so that its first and third stops fall half an LO period apart, and prints the state it stopped in (stop_states); the gate_vgs_mode row holds the largest gate-source voltage across the run at ss and ff, −40 °C, 1.32 V.
+     - 1.300 V at ss and 1.202 V at ff, −40 °C, 1.32 V against 1.65 V (gate_vgs row in the clean-clone CI run named in the README). Before the latch hold pair was widened, ``signoff sim signoff/crossings.toml lo_restart --corner ss_cold_hv`` read 1.298 V, and with the first stages moved the same case read 1.444 V (every first-stage NMOS at −3 sigma and PMOS at +3 sigma of the kit's delvto) and 1.256 V (the other signs). Moving every instance by 3 sigma at once bounds 3 sigma of the stage's offset, since the instances draw apart. The moved runs were not repeated on the wider hold pair. Over the last 5 ns of each stop the divider's I outputs swing 16 µV at ff and at ss, −40 °C, 1.32 V (lo_rest row, at most 10 mV), where they swung 0.438 V and 0.294 V before the quench, and the gates 0.060 V and 0.066 V (rest_div_v and rest_gate_v of ``signoff sim signoff/crossings.toml lo_restart --corner ff_cold`` and ``--corner ss_cold_hv``); with the quench gate_vgs reads 1.199 V and 1.278 V there. Across a mode change the control block's lo_hold also closes the divider's quench loads, since 2fLO still runs at the converter's input. The mode-change bench stops the divider three times and prints the state it holds 1 ns into each stop (stop_a_v to stop_c_v, stop_states). Which state a stop catches is not set by the bench: the run stopped it in both states at ss and in one at ff, −40 °C, 1.32 V, so the second state at ff rests on lo_restart. The gate_vgs_mode row reads 1.236 V at ss and 1.132 V at ff, −40 °C, 1.32 V (``signoff sim signoff/crossings.toml mode_change`` at ss_cold_hv and ff_cold).
    * - R18
      - The modes' own rows as whole-circuit runs at every corner would add about 80 CPU-minutes to CI.
      - breaks CI's time budget
      - The modes' rows use short benches where the physics allows, and each new bench states its CPU cost before it lands.
      - CI CPU time in the README
-     - The ÷4 rows cost, per run at tt on a shared machine: demod_div4 3.7 min, lo_phase_div4 1.1 min at 1.2 GHz and 1.4 min at 0.35 GHz, the mode-change bench about 10 min a corner, the logic bench 3 s and the OpenROAD flow 64 s. With d_cosim inside the whole-circuit transient the mode change took 23 CPU-minutes a corner, so the control block's outputs are replayed from its own d_cosim run (design failure Whole-circuit run with d_cosim inside). ÷4 gain at 0.45 GHz runs at tt and ss_hot in CI and at ss_cold and ff_hot by ``make div4-low``. CI's CPU time is in the README.
+     - The ÷4 rows cost, per run at tt on a shared machine: demod_div4 3.7 min, lo_phase_div4 1.1 min at 1.2 GHz and 1.4 min at 0.35 GHz, the mode-change bench about 7 min a corner after it was shortened to 475 ns, the logic bench 3 s and the OpenROAD flow 64 s. With d_cosim inside the whole-circuit transient the mode change took 23 CPU-minutes a corner, so the control block's outputs are replayed from its own d_cosim run (design failure Whole-circuit run with d_cosim inside). ÷4 gain at 0.45 GHz runs at tt and ss_hot in CI and at ss_cold and ff_hot by ``make div4-low``. CI's CPU time is in the README.
    * - R19
      - A change of gain[1:0] from 01 to 10 near a clock edge, with each bit synchronised alone, applies 00 or 11 for a cycle.
      - degrades margin, seen by no row

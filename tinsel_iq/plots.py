@@ -380,7 +380,11 @@ def draw_mode_change(runs, doc):
     found = bench_runs(folder, "mode_change")
     if len(found) != 1:
         raise PlotError(f"{folder}: expected one mode_change run, found {len(found)}")
-    corner = read_conditions(found[0])[0]
+    header = found[0] / "header.spice"
+    first = header.read_text(errors="replace").splitlines()[:1] if header.is_file() else []
+    if not first or not first[0].startswith("* "):
+        raise PlotError(f"{header}: no corner line at the top of the command bench's header")
+    corner = first[0][2:].strip()
     try:
         time, waves = read_wrdata(found[0] / "mode_change.txt", MODE_COLUMNS)
     except MeasurementError as error:

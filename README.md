@@ -38,7 +38,7 @@ In ÷2 mode (div4 low, the state after reset) lo2p/lo2n carry 2fLO. In ÷4 mode 
 | lo_hold rises and both multiplexer tails go off, which stops the divider's clock and closes its quench loads | third edge after div4 changes | 40 to 60 ns after the change |
 | the prescaler is switched on or off (pre_on) | two edges later | 40 ns later |
 | the new mode's multiplexer tail goes on and lo_hold falls | two edges later | 40 ns later |
-| the switch gates reach 90 % of their swing | | within 4.3 ns (into ÷4) and 9.7 ns (into ÷2) of the release |
+| the switch gates reach 90 % of their swing | | within 4.3 ns (into ÷4) and 9.7 ns (into ÷2) of the release, mode_change bench at ss and ff, −40 °C, 1.32 V |
 
 A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start, and the block acts from the third edge after rst_n rises. Every binding row judges the circuit with the control nets at their reset values. The block's own bench, its OpenROAD flow and a whole-circuit mode-change bench are in signoff/tinsel_iq.toml and signoff/crossings.toml; the datasheet (Modes and control) holds the sequence, the ÷4 rows and the routed block's slack and area.
 
