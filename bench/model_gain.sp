@@ -40,6 +40,10 @@ rqn outqn 0 10k
 
 .save v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn)
 * one 5 MHz period after 50 ns of settling, so both tones are coherent in the window
+* reltol 3e-3 takes 0.86 of the iterations of 1e-3, and moved the gain by under
+* 0.003 dB and the tone's gain by 0.12 % at tt and ss_cold. Steps up to 15 ps
+* moved the tone's gain by 0.6 % at tt, and 20 ps the gain by 0.05 dB at ss_cold.
+.options reltol=3e-3
 .tran 5p 250n 0 10p
 
 .control
