@@ -31,9 +31,9 @@ WINDOW_CYCLES = 24
 # between a window from 20 ns and one from 30 ns
 SETTLE_S = 20e-9
 
-# 20 ps steps at reltol 3e-3 take two thirds of the iterations of 10 ps steps at 1e-3,
-# and moved a switch's signed DC by at most 0.12 uA over the nominal run and three
-# samples at tt (10 ps against 5 ps: 0.02 uA)
+# 20 ps steps at reltol 3e-3 take two thirds of the iterations of 10 ps steps at 1e-3.
+# With the square of the stimulus written out, they moved a switch's signed DC by at most
+# 0.17 uA over the nominal run and three samples at tt (10 ps against 5 ps: 0.02 uA).
 MAX_STEP_S = 20e-12
 RELTOL = 3e-3
 
