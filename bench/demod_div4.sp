@@ -17,9 +17,13 @@ vrfn rfsn 0 sin(0 {-vrf/2} {flo+fif})
 rsp rfsp rfp 100
 rsn rfsn rfn 100
 
-* 4flo from 50 ohm a side, 25 ps edges
-vlop losp 0 pulse(0 {vdd} 0 25p 25p {0.5/(4*flo)-25p} {1/(4*flo)})
-vlon losn 0 pulse({vdd} 0 0 25p 25p {0.5/(4*flo)-25p} {1/(4*flo)})
+* 4flo from 50 ohm a side, 25 ps edges. The square is written out as the
+* pulse it stands for, high from the start of its rise for half a period,
+* because a pulse source cuts the step at each of its corners and took 1.6
+* times the iterations for the same figures.
+blop losp 0 v = {vdd}*min(1, max(0, min((time - floor(time*4*{flo})/(4*{flo}))/25p,
++ (0.125/{flo} + 25p - (time - floor(time*4*{flo})/(4*{flo})))/25p)))
+blon losn 0 v = {vdd} - v(losp)
 rlop losp lo2p 50
 rlon losn lo2n 50
 
