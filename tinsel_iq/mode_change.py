@@ -85,7 +85,7 @@ def replay_source(name, time, values):
 
 def control_deck(include, vdd, stimulus, control_line, stop):
     lines = ["mode-change stimulus into the control block alone", f".param vdd={vdd:.6g}",
-             f".include {include}"] + stimulus + [control_line,
+             f".include {include.name}"] + stimulus + [control_line,
              f".tran 10p {stop:.6e} 0 50p", ".control", "run",
              "wrdata control.txt " + " ".join(f"v({name})" for name in OUTPUTS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -109,13 +109,21 @@ def main():
         kept, control_line, stimulus = split_deck(text)
         stop = stop_time(text)
         vdd = supply(Path(header).read_text())
+        # ngspice lower-cases the netlist, sim_args paths too, so the image is named from the run folder
         include = cosim.build(workdir / "cosim")
+        local = workdir / include.name
+        local.write_text(include.read_text().replace(str(include.parent / "control.vvp"), "cosim/control.vvp"))
+        if "cosim/control.vvp" not in local.read_text():
+            raise MeasurementError(f"{include} names no control.vvp")
+        include = local
 
         (workdir / "control.sp").write_text(control_deck(include, vdd, stimulus, control_line, stop))
         run_ngspice(workdir, "control.sp")
         time, waves = read_wrdata(workdir / "control.txt", OUTPUTS)
         if time[-1] < stop * (1 - 1e-6):
             raise MeasurementError(f"the control run ended at {time[-1]:g} s, before {stop:g} s")
+        if not np.any(waves["lo_hold"] > 0.5 * vdd):
+            raise MeasurementError(f"lo_hold never rose in the control block's run, see {workdir / 'control.log'}")
         sources = [replay_source(name, time, waves[name]) for name in OUTPUTS]
 
         (workdir / "whole.sp").write_text(whole_deck(kept, header, netlist, flo, sources))
