@@ -80,7 +80,7 @@ The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIG
 
 CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The later run with the rest quench also exited 0 (pytest 202 passed) but took 24.0 minutes and 161 CPU-minutes, past the 150. A third clean-clone run, of commit "Level converter comment names the quench loads; failure note names its runs; datasheet drops two figures from working copies", with nothing else running, gave the same verdicts and figures in 23.1 minutes and 149.98 CPU-minutes of user time (0.7 more of system time), inside the 150 by about 1 second. The same circuit has read 131 to 161 CPU-minutes on this machine, and single runs of demod and lo_phase at tt took no more CPU with the quench than without it (185 against 189 s and 53 against 58 s), so the spread is the machine's; CI has almost no margin on this budget. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
 
-The modes were added after those runs. The clean-clone run of `.ci/run` on commit "demod_div4 writes out its 4fLO square as the demod bench does; gain 34.353 dB against 34.35 dB at tt and 1.2 GHz LO" did not pass: the core configuration gave SIGNOFF PASS, and the crossings gave SIGNOFF FAIL because the mode_change bench printed no figure. ngspice lower-cases the netlist, so the control block's image path under the clone's temporary folder, which holds capitals, could not be opened, and the replayed control nets stayed low. `make test` stopped there after 33.2 minutes and 28.5 CPU-minutes, so signoff/tinsel_iq.toml, with the ÷4 rows and the control block's rows, was not run in CI. The bench now names the image from its run folder and fails if lo_hold never rises. In a second clean clone of that fix (a temporary folder with capitals, CI=true, an empty HOME) `signoff run` gave SIGNOFF PASS for the core and for the crossings, with gate_vgs_mode 1.236 V at ss, −40 °C, 1.32 V and 1.131 V at ff, −40 °C, 1.32 V; the three configurations ran side by side there, not through `make test`, and signoff/tinsel_iq.toml had not finished when this was written. The ÷4 rows, the mode-change row and the control block's figures in the datasheet (Modes and control) come from single `signoff sim` runs named there, and CI's CPU time with the modes is not yet measured: the benches' step settings were changed to save about 60 CPU-minutes, against about 60 that the modes add.
+The modes were added after those runs. The clean-clone run of `.ci/run` on commit "demod_div4 writes out its 4fLO square as the demod bench does; gain 34.353 dB against 34.35 dB at tt and 1.2 GHz LO" did not pass: the core configuration gave SIGNOFF PASS, and the crossings gave SIGNOFF FAIL because the mode_change bench printed no figure. ngspice lower-cases the netlist, so the control block's image path under the clone's temporary folder, which holds capitals, could not be opened, and the replayed control nets stayed low. `make test` stopped there after 33.2 minutes and 28.5 CPU-minutes, so signoff/tinsel_iq.toml, with the ÷4 rows and the control block's rows, was not run in CI. The bench now names the image from its run folder and fails if lo_hold never rises. In a second clean clone of that fix (a temporary folder with capitals, CI=true, an empty HOME) `signoff run` gave SIGNOFF PASS for the core and for the crossings, with gate_vgs_mode 1.236 V at ss, −40 °C, 1.32 V and 1.131 V at ff, −40 °C, 1.32 V; the three configurations ran side by side there, not through `make test`, and signoff/tinsel_iq.toml gave SIGNOFF OPEN: every row met, the ÷4 rows and the control block's logic and flow rows with them, but the pending LO phase row (−3.42° and +3.13° at 3 sigma), and all three faults caught. The ÷4 rows, the mode-change row and the control block's figures in the datasheet (Modes and control) come from single `signoff sim` runs named there, and CI's CPU time with the modes is not yet measured: the benches' step settings were changed to save about 60 CPU-minutes, against about 60 that the modes add.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
