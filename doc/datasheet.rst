@@ -379,4 +379,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. With the divider's rest quench the clean-clone CI run read −3.38°, and the cause of that rise is not yet found. The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The divide-by-four path, the control block and the gain steps are not yet built.
+The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. With the divider's rest quench the clean-clone CI run read −3.38°, and with the divide-by-four path −3.42° (signoff run of signoff/tinsel_iq.toml in a clean clone, named in the README). The rise is a redraw of the mismatch samples by the added devices, not a change of the circuit (design note LO quadrature phase over mismatch, Sample redraws from added devices). The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The gain steps are not yet built.

@@ -112,9 +112,11 @@ def main():
         # ngspice lower-cases the netlist, sim_args paths too, so the image is named from the run folder
         include = cosim.build(workdir / "cosim")
         local = workdir / include.name
-        local.write_text(include.read_text().replace(str(include.parent / "control.vvp"), "cosim/control.vvp"))
-        if "cosim/control.vvp" not in local.read_text():
-            raise MeasurementError(f"{include} names no control.vvp")
+        image = str(include.parent / "control.vvp")
+        text_include = include.read_text()
+        if f'sim_args=["{image}"]' not in text_include:
+            raise MeasurementError(f"{include} does not name {image}")
+        local.write_text(text_include.replace(f'sim_args=["{image}"]', 'sim_args=["cosim/control.vvp"]'))
         include = local
 
         (workdir / "control.sp").write_text(control_deck(include, vdd, stimulus, control_line, stop))
