@@ -82,6 +82,8 @@ CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty 
 
 The modes were added after those runs. The clean-clone run of `.ci/run` on commit "demod_div4 writes out its 4fLO square as the demod bench does; gain 34.353 dB against 34.35 dB at tt and 1.2 GHz LO" did not pass: the core configuration gave SIGNOFF PASS, and the crossings gave SIGNOFF FAIL because the mode_change bench printed no figure. ngspice lower-cases the netlist, so the control block's image path under the clone's temporary folder, which holds capitals, could not be opened, and the replayed control nets stayed low. `make test` stopped there after 33.2 minutes and 28.5 CPU-minutes, so signoff/tinsel_iq.toml, with the ÷4 rows and the control block's rows, was not run in CI. The bench now names the image from its run folder and fails if lo_hold never rises. In a second clean clone of that fix (a temporary folder with capitals, CI=true, an empty HOME) `signoff run` gave SIGNOFF PASS for the core and for the crossings, with gate_vgs_mode 1.236 V at ss, −40 °C, 1.32 V and 1.131 V at ff, −40 °C, 1.32 V; the three configurations ran side by side there, not through `make test`, and signoff/tinsel_iq.toml gave SIGNOFF OPEN: every row met, the ÷4 rows and the control block's logic and flow rows with them, but the pending LO phase row (−3.42° and +3.13° at 3 sigma), and all three faults caught. The ÷4 rows, the mode-change row and the control block's figures in the datasheet (Modes and control) come from single `signoff sim` runs named there, and CI's CPU time with the modes is not yet measured: the benches' step settings were changed to save about 60 CPU-minutes, against about 60 that the modes add.
 
+A third clean clone, of commit "mode_change checks that its include names the image before pointing it at the run folder; pending, datasheet and README name the LO phase rise as a sample redraw", ran `.ci/run` whole with CI=true and an empty HOME: exit 0, pytest 222 passed, SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for signoff/tinsel_iq.toml with 27 of 28 rows met, the pending LO phase row at −3.42° and 3 of 3 faults caught. Its ÷4 rows read 32.57 dB of gain at 1.2 GHz LO (ss_hot), 32.76 dB at 0.45 GHz LO (ss_hot), 1.253 V of gate fundamental at 0.35 GHz LO (ss_hot) and −1.57° and +1.74° of LO phase at 3 sigma; the mode change 1.236 V of gate-source voltage at ss, −40 °C, 1.32 V; the control block 0 testbench failures, slack of at least 0.093 ns and 0 routing violations. It took 28.6 minutes and 173.8 CPU-minutes of user time, past the 150 that the plan allows, which stands in signoff/pending as ci_time.
+
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
 ## Use
