@@ -190,11 +190,11 @@ The LO chain is a level converter, a CML divide-by-two and four drivers. The lev
      - 0.60
    * - chain
      - 8.85 mA
-     - 0.86 (the 30 samples: 0.870)
+     - 0.86 (the 30 samples: 1.09)
 
-The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``) on the latch with its earlier 6/0.13 µm hold pair, and the 30 samples are those of the CI run. The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
+The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``) on the latch with its earlier 6/0.13 µm hold pair, and the 30 samples are those of the clean-clone CI run with the ÷4 path (``.ci/run`` on commit "mode_change checks that its include names the image before pointing it at the run folder; pending, datasheet and README name the LO phase rise as a sample redraw"). The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
 
-The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma against ±2° (``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
+The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.15° and a sigma of 1.09°, so −3.42° at mean − 3 sigma and +3.13° at mean + 3 sigma against ±2°, in the lo_phase row of that clean-clone CI run (``signoff run signoff/tinsel_iq.toml``, which runs ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The mean and sigma are taken from its two 3-sigma figures. The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
 
 .. image:: curves/lo_phase_mismatch.png
    :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
@@ -379,4 +379,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−2.81° at mean − 3 sigma over 30 samples at tt, against ±2°) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. With the divider's rest quench the clean-clone CI run read −3.38°, and with the divide-by-four path −3.42° (signoff run of signoff/tinsel_iq.toml in a clean clone, named in the README). The rise is a redraw of the mismatch samples by the added devices, not a change of the circuit (design note LO quadrature phase over mismatch, Sample redraws from added devices). The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The gain steps are not yet built.
+The LO quadrature phase error row is not met (−3.42° and +3.13° at mean ∓ 3 sigma over 30 samples at tt, against ±2°, in the clean-clone CI run with the ÷4 path) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. Devices added to the chain redraw the mismatch samples without changing the circuit's spread (design note LO quadrature phase over mismatch, Sample redraws from added devices). The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The gain steps are not yet built.

@@ -29,7 +29,7 @@ First review of the plan
      - blocks lo_phase
      - 0.44 % of the 2fLO period (0.9 ps at 4.8 GHz) for the level converter at 3 sigma.
      - lo_phase row over 30 samples; the duty_pct figure of lo_phase in every sample
-     - Not met. The level converter's duty error is 0.27 % of the 2fLO period at 3 sigma, within its share, but the divider and the drivers exceed theirs, and lo_phase reads −4.79° (mean − 3 sigma of 30 samples at tt) after three recorded attempts. The row stays pending.
+     - Not met. The level converter's duty error is 0.27 % of the 2fLO period at 3 sigma, within its share, but the divider and the drivers exceed theirs, and lo_phase reads −3.42° and +3.13° (mean ∓ 3 sigma of 30 samples at tt, clean-clone CI run with the ÷4 path) after three recorded attempts. The row stays pending.
    * - R3
      - The op-amp noise factor was written as 0.3, between the specification's sum (0.125) and the paper's equation (10) read with π outside (0.40). With 8 nV/√Hz at 100 kHz the flicker corner would be near 150 kHz.
      - blocks flicker

@@ -305,7 +305,7 @@ The chain in the circuit files is the level converter with its last stage as the
 
 The sum in quadrature is 0.86° of sigma: the level converter 0.137° (target 0.16°), the divider 0.61° (target 0.25°) and the four drivers 0.60° (target 0.35°). The 30 samples read 0.867°. The level converter's share is met in degrees, with the idle multiplexer pair in it, and its duty at the clock gates over the same samples reads 49.99 % with 0.071 % of sigma, 0.22 % at 3 sigma.
 
-The first clean-clone sign-off of this chain lost the divider at ss, 85 °C and 1.08 V with bcs loads at 0.9 GHz LO (Design failures), and the latch hold pairs went from 6/0.13 µm to 8/0.13 µm. The 30 samples of the circuit as it now stands read a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma, with a nominal error of −0.027° and 8.84 mA, and the gate fundamental at 2.5 GHz LO is 1.193 V at ss_cold, 1.170 V at ss_hot and 1.499 V at ff_hot. While 2fLO is stopped at ff, −40 °C and 1.32 V the divider keeps switching, with 0.71 V peak to peak between its outputs from 5 ns after a stop to the restart, and 0.44 V with the 6/0.13 µm hold pair. This is listed as pending. The stage figures above are from the 6/0.13 µm hold pair, whose terms were 0.054° a latch.
+The first clean-clone sign-off of this chain lost the divider at ss, 85 °C and 1.08 V with bcs loads at 0.9 GHz LO (Design failures), and the latch hold pairs went from 6/0.13 µm to 8/0.13 µm. The 30 samples of that circuit, before the rest quench and the divide-by-four path, read a mean of −0.20° and a sigma of 0.870°, so −2.81° at mean − 3 sigma, with a nominal error of −0.027° and 8.84 mA, and the gate fundamental at 2.5 GHz LO is 1.193 V at ss_cold, 1.170 V at ss_hot and 1.499 V at ff_hot. While 2fLO is stopped at ff, −40 °C and 1.32 V the divider keeps switching, with 0.71 V peak to peak between its outputs from 5 ns after a stop to the restart, and 0.44 V with the 6/0.13 µm hold pair. This is listed as pending. The stage figures above are from the 6/0.13 µm hold pair, whose terms were 0.054° a latch.
 
 At the band edges (``make lo-band``, 30 samples at tt) the kept chain reads a mean of −0.05° and a sigma of 0.228° at 0.7 GHz LO, so −0.73° and +0.64° at mean ∓ 3 sigma, and a mean of −0.20° and a sigma of 0.897° at 2.5 GHz LO, so −2.89°. The error grows with the LO frequency because each term is a time error. With a 0.7 GHz clock (0.35 GHz LO, the lowest of the divide-by-four path) the gate fundamental is 1.387 V at tt and 1.254 V at ss_cold, so every coupling in the chain passes it.
 
@@ -323,4 +323,4 @@ Closing the row needs the divider's clock term and the driver's first stage each
 Sample redraws from added devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the divider's rest quench the same 30 seeds read −3.38° and +3.08° (sigma 1.076°) where the chain before it read −2.81° (sigma 0.870°). The rise is a redraw of the samples, not a change of the circuit. Each sample is one random stream of the kit's mismatch models (four values for each MOS instance, three for each rppd, one for each cap_cmim), taken in the order in which ngspice expands the instances, so every device added to the level converter or the divider gives the devices after it new draws. The old chain with the same 16 devices added but tied to vss read −3.36° and +3.07°, and its samples match the new chain's within 0.019° (phase correlation 1.000), while the old and new chains' samples are uncorrelated (0.017). The per-stage budget of the divider and the converter reads 0.692° before and 0.693° after, with every detector and quench term below 0.001°, and the drivers' first stage 0.452° and 0.460°. A variance ratio of 1.53 on 29 and 29 degrees of freedom is within sampling (two-sided p of 0.26); 30 samples place sigma within 0.78 to 1.21 times its true value nine times in ten. The runs are ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 30`` on both chains, the dummy-device decks run seed by seed with the same ngspice, and ``python3 -m tinsel_iq.lo_budget`` on each nominal run with ``--devices 'xdivider.*' 'xconverter.*'``. The divide-by-four path adds devices ahead of the drivers again, so its samples are another draw of the same statistic.
+With the divider's rest quench the same 30 seeds read −3.38° and +3.08° (sigma 1.076°) where the chain before it read sigma 0.870°. The rise is a redraw of the samples, not a change of the circuit. Each sample is one random stream of the kit's mismatch models (four values for each MOS instance, three for each rppd, one for each cap_cmim), taken in the order in which ngspice expands the instances, so every device added to the level converter or the divider gives the devices after it new draws. The old chain with the same 16 devices added but tied to vss read −3.36° and +3.07°, and its samples match the new chain's within 0.019° (phase correlation 1.000), while the old and new chains' samples are uncorrelated (0.017). The per-stage budget of the divider and the converter reads 0.692° before and 0.693° after, with every detector and quench term below 0.001°, and the drivers' first stage 0.452° and 0.460°. A variance ratio of 1.53 on 29 and 29 degrees of freedom is within sampling (two-sided p of 0.26); 30 samples place sigma within 0.78 to 1.21 times its true value nine times in ten. The runs are ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 30`` on both chains, the dummy-device decks run seed by seed with the same ngspice, and ``python3 -m tinsel_iq.lo_budget`` on each nominal run with ``--devices 'xdivider.*' 'xconverter.*'``. The divide-by-four path adds devices ahead of the drivers again, so its samples are another draw of the same statistic. They read −3.42° and +3.13° at mean ∓ 3 sigma (sigma 1.09°) in the clean-clone CI run with that path, the figure of the circuit as it stands.

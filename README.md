@@ -58,7 +58,7 @@ Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-24 (`m
 | supply power, 2.4 GHz LO | 31.4 mW | | at most 35 mW (tt) | demod | merged |
 | largest signed switch DC current, share of the Gm branch | 0.24 % | 0.33 % (ss_cold) | at most 5 % | switch_dc | merged |
 | the same at 3 sigma of mismatch | | 1.03 % | at most 5 % | switch_dc | merged |
-| LO quadrature phase error at 3 sigma of mismatch | | −2.81° | within ±2° (not met) | lo_phase | merged |
+| LO quadrature phase error at 3 sigma of mismatch | | −3.42° and +3.13° (not met, clean-clone run with the ÷4 path, below) | within ±2° | lo_phase | merged |
 | fundamental of the differential gate voltage, 2.5 GHz LO | 1.36 V | 1.17 V (ss_hot) | at least 1.1 V | lo_phase | merged |
 | TIA differential loop phase margin | 66.8° | 63.4° (ff_hot) | at least 55° | tia_loop | merged |
 | TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop | merged |
@@ -76,7 +76,7 @@ The noise rows take the higher of the model's two forms of the op-amp factor, th
 
 The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold). The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
 
-The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain. The later clean-clone run of commit "The opened demodulator carries the detector's idle net like the top level", with the divider's rest quench, gave the same verdicts with the crossings' new lo_rest row met, but read the LO phase at −3.38° (3.08° at the other end) where the table above reads −2.81°, and the lo_fundamental row 1.163 V at ss_hot. The rise is a redraw of the mismatch samples by the added devices (design note LO quadrature phase over mismatch, Sample redraws from added devices). The rows of the table above were not regenerated from that run. The LO phase row stands in signoff/pending, which `make test` prints, and a release is not signed off while it does.
+The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain. The later clean-clone run of commit "The opened demodulator carries the detector's idle net like the top level", with the divider's rest quench, gave the same verdicts with the crossings' new lo_rest row met and the lo_fundamental row 1.163 V at ss_hot. The rows of the table above were not regenerated from that run, except the LO phase row, which gives the figures of the clean-clone run with the ÷4 path below. The added devices of the quench and of the ÷4 path redraw the mismatch samples (design note LO quadrature phase over mismatch, Sample redraws from added devices). The LO phase row stands in signoff/pending, which `make test` prints, and a release is not signed off while it does.
 
 CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The later run with the rest quench also exited 0 (pytest 202 passed) but took 24.0 minutes and 161 CPU-minutes, past the 150. A third clean-clone run, of commit "Level converter comment names the quench loads; failure note names its runs; datasheet drops two figures from working copies", with nothing else running, gave the same verdicts and figures in 23.1 minutes and 149.98 CPU-minutes of user time (0.7 more of system time), inside the 150 by about 1 second. The same circuit has read 131 to 161 CPU-minutes on this machine, and single runs of demod and lo_phase at tt took no more CPU with the quench than without it (185 against 189 s and 53 against 58 s), so the spread is the machine's; CI has almost no margin on this budget. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
 
