@@ -8,6 +8,7 @@ from tinsel_iq.measure import MeasurementError
 
 ROOT = Path(__file__).parent.parent
 DECK = (ROOT / "bench" / "mode_change.sp").read_text()
+DECK_DIV4 = (ROOT / "bench" / "mode_change_div4.sp").read_text()
 
 
 def test_corners_of_a_ramp_are_its_ends_and_bends():
@@ -57,3 +58,16 @@ def test_stop_time_and_supply_are_read():
     assert mode_change.supply(".lib x\n.param vdd=1.32\n") == pytest.approx(1.32)
     with pytest.raises(MeasurementError, match="no vdd"):
         mode_change.supply(".param flo=2.4e9\n")
+
+
+def test_divide_by_four_deck_splits_and_prints_its_figures():
+    kept, control, stimulus = mode_change.split_deck(DECK_DIV4)
+    assert [line.split()[0] for line in stimulus] == [".param", "vclk", "vrst", "vdiv4", "vdd", "vss"]
+    assert mode_change.stop_time(DECK_DIV4) == pytest.approx(227e-9)
+    for figure in mode_change.DECKS["mode_change_div4"]:
+        assert f" {figure} " in DECK_DIV4
+
+
+def test_unknown_deck_name_fails(capsys):
+    assert mode_change.main(["nodeck"]) == 2
+    assert "no deck nodeck" in capsys.readouterr().err

@@ -2,8 +2,9 @@
 
 The control block's only inputs are clk, rst_n and div4, which the bench drives, so its outputs do not
 depend on the analog circuit. They are simulated first, by d_cosim of the synthesized netlist under
-Icarus on the stimulus of bench/mode_change.sp, and then replayed as piecewise-linear sources into the
-whole-circuit transient of the same deck. Run with d_cosim inside, the whole circuit takes about twice
+Icarus on the stimulus of the deck named on the command line (bench/mode_change.sp by default, or
+bench/mode_change_div4.sp), and then replayed as piecewise-linear sources into the whole-circuit
+transient of the same deck. Run with d_cosim inside, the whole circuit takes about twice
 the CPU time, because any XSPICE event-driven instance makes ngspice reject about six times as many
 time points.
 """
@@ -19,13 +20,15 @@ from tinsel_iq.command import run_ngspice, signoff_environment
 from tinsel_iq.logic import LogicError
 from tinsel_iq.measure import MeasurementError, print_figures, printed_figures, read_wrdata
 
-DECK = Path("bench/mode_change.sp")
 CONTROL_INCLUDE = ".include build/cosim/control_cosim.inc"
 OUTPUTS = ("lo_hold", "pre_on", "mux_div2", "mux_div4")
 STIMULUS = (".param tclk", "vclk ", "vrst ", "vdiv4 ", "vdd ", "vss ")
-FIGURES = ("vgs_max_v", "stop_states", "stop_a_v", "stop_b_v", "stop_c_v", "rest_gate_v", "if_div2_mv", "if_div4_mv", "if_div2_again_mv",
-           "if_reset_mv", "hold_a_ns", "release_a_ns", "hold_b_ns", "release_b_ns", "hold_c_ns",
-           "release_c_ns", "reset_step_ns")
+DECKS = {
+    "mode_change": ("vgs_max_v", "stop_states", "stop_a_v", "stop_b_v", "stop_c_v", "rest_gate_v", "if_div2_mv",
+                    "if_div4_mv", "if_div2_again_mv", "if_reset_mv", "hold_a_ns", "release_a_ns", "hold_b_ns",
+                    "release_b_ns", "hold_c_ns", "release_c_ns", "reset_step_ns"),
+    "mode_change_div4": ("gate_fund_div2_v", "gate_fund_div4_v", "if_div4_mv", "hold_ns", "release_ns"),
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUPPLY_LINE = re.compile(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", re.I | re.M)
 TRAN_LINE = re.compile(rf"^\.tran\s+(\S+)\s+({NUMBER})(n?)\b", re.I | re.M)
@@ -102,10 +105,16 @@ def whole_deck(kept, header, netlist, flo, sources):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    name = argv[0] if argv else "mode_change"
+    if name not in DECKS:
+        print(f"mode_change: no deck {name}, expected one of {', '.join(DECKS)}", file=sys.stderr)
+        return 2
+    wanted = DECKS[name]
     try:
         header, netlist, workdir, flo = signoff_environment()
-        text = DECK.read_text()
+        text = Path(f"bench/{name}.sp").read_text()
         kept, control_line, stimulus = split_deck(text)
         stop = stop_time(text)
         vdd = supply(Path(header).read_text())
@@ -131,13 +140,13 @@ def main():
         (workdir / "whole.sp").write_text(whole_deck(kept, header, netlist, flo, sources))
         log = run_ngspice(workdir, "whole.sp")
         figures = printed_figures(log.read_text(errors="replace"))
-        missing = [name for name in FIGURES if name not in figures]
+        missing = [figure for figure in wanted if figure not in figures]
         if missing:
             raise MeasurementError(f"the whole-circuit run printed no {', '.join(missing)}, see {log}")
     except (MeasurementError, LogicError, OSError) as error:
         print(f"mode_change: {error}", file=sys.stderr)
         return 2
-    print_figures({name: figures[name] for name in FIGURES})
+    print_figures({figure: figures[figure] for figure in wanted})
     return 0
 
 
