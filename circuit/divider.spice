@@ -1,7 +1,11 @@
 .subckt divider clkp clkn ip in qp qn idle ibn vdd vss
 
-* clock gate bias
+* Clock gate bias. When the multiplexer's tail switches on after lo_hold its
+* outputs fall by about 0.27 V, and the couplings carry that step onto the
+* clock gates. The reservoir keeps the diode node from following, so the
+* gates come back to their bias through the bias resistors alone.
 xdiode ibn ibn vss vss sg13_lv_nmos w=2.4u l=0.3u ng=1 ; 6.3 uA a square at 50 uA, same l as the clock devices
+xreservoir ibn vss cap_cmim w=45u l=45u ; 3 pF, about two and a half times the two couplings
 
 * The coupling must settle within the bench's 20 ns from the start of the
 * clock, because an offset left between the two clock gates moves the clock

@@ -11,8 +11,12 @@ xupper vdd center vss rppd w=0.5u l=10u b=0 ; 5.2 kohm, 58 uA with the lower leg
 xlower center vss vss rppd w=0.5u l=30u b=0 ; 15.4 kohm
 xcenter center vss cap_cmim w=10u l=10u ; 150 fF, holds the center against gate kickback
 
-* tail reference
+* Tail reference. A multiplexer tail switched on at the end of a mode change
+* takes its gate charge from this node, which the 50 uA alone restores in
+* about 8 ns, so the reservoir holds the node and every tail on it within a
+* few mV.
 xdiode ibn ibn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xreservoir ibn vss cap_cmim w=45u l=45u ; 3 pF, about four times the gate of a multiplexer tail
 
 * stage 1
 xload1p vdd mid1p vss rppd w=1u l=3.85u b=0 ; 1 kohm, 0.5 V swing at 500 uA
@@ -26,11 +30,21 @@ xtail1 tail1 gate1 vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ; 500 uA, 10 times the
 * the idle multiplexer pair's gate-drain capacitance into the shared outputs,
 * at the same point of every 2flo crossing, which read as 0.55 % of 2flo duty
 * and -0.76 deg at 1.2 GHz LO.
-xload1bp vdd pclkp vss rppd w=2u l=3.85u b=0 ; 500 ohm, 0.5 V swing at 1 mA, fast enough for 5 GHz into the prescaler couplings
-xload1bn vdd pclkn vss rppd w=2u l=3.85u b=0 ; 500 ohm, 0.5 V swing at 1 mA, fast enough for 5 GHz into the prescaler couplings
+xload1bp vdd pclkp vss rppd w=2u l=3.85u b=0 ; 500 ohm, fast enough for 5 GHz into the prescaler couplings
+xload1bn vdd pclkn vss rppd w=2u l=3.85u b=0 ; 500 ohm, fast enough for 5 GHz into the prescaler couplings
 xpair1bp pclkn gatep tail1b vss sg13_lv_nmos w=8u l=0.13u ng=4 ; as stage 1, so the input gates carry equal loads
 xpair1bn pclkp gaten tail1b vss sg13_lv_nmos w=8u l=0.13u ng=4 ; as stage 1, so the input gates carry equal loads
-xtail1b tail1b gate1b vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ; 1 mA, 20 times the reference
+xtail1b tail1b gate1b vss vss sg13_lv_nmos w=60u l=0.5u ng=12 ; 1.5 mA, 30 times the reference, so the prescaler starts at 2.8 GHz at ss, 85 C with bcs loads
+
+* Stage 1c takes the prescaler's output to the multiplexer's second input. At
+* 5 GHz the prescaler's latches swing only about 0.3 V a side at ss, 85 C with
+* bcs loads, too little to switch the multiplexer fully, and the divider needs
+* a full clock to leave the rest that lo_hold puts it in. On with stage 1b.
+xload1cp vdd mid1cp vss rppd w=1u l=3.85u b=0 ; 1 kohm, 0.6 V swing at 600 uA, as stage 1
+xload1cn vdd mid1cn vss rppd w=1u l=3.85u b=0 ; 1 kohm, 0.6 V swing at 600 uA, as stage 1
+xpair1cp mid1cn prep tail1c vss sg13_lv_nmos w=16u l=0.13u ng=8 ; fully steered by the 0.3 V prescaler swing
+xpair1cn mid1cp pren tail1c vss sg13_lv_nmos w=16u l=0.13u ng=8 ; fully steered by the 0.3 V prescaler swing
+xtail1c tail1c gate1b vss vss sg13_lv_nmos w=24u l=0.5u ng=6 ; 600 uA, 12 times the reference
 
 * The last stage is a two-input multiplexer on shared loads: stage 1 in
 * divide-by-two mode, the prescaler's output in divide-by-four mode. Each
@@ -43,8 +57,8 @@ xload2n vdd outn vss rppd w=2.4u l=2.3u b=0 ; 250 ohm, 0.6 V swing at 2.4 mA
 xpair2p outn mid1p tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; full switching from the 0.5 V stage 1 swing
 xpair2n outp mid1n tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; full switching from the 0.5 V stage 1 swing
 xtail2 tail2 gate2 vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA, 48 times the reference
-xspare2p outn prep spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the prescaler input, sized as the stage 1 input
-xspare2n outp pren spare2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; the prescaler input, sized as the stage 1 input
+xspare2p outn mid1cp spare2 vss sg13_lv_nmos w=24u l=0.13u ng=12 ; the prescaler input, 1.5 times the stage 1 input for its lower common mode
+xspare2n outp mid1cn spare2 vss sg13_lv_nmos w=24u l=0.13u ng=12 ; the prescaler input, 1.5 times the stage 1 input for its lower common mode
 xsparetail2 spare2 gate4 vss vss sg13_lv_nmos w=96u l=0.5u ng=16 ; 2.4 mA in divide-by-four mode
 
 * stage and multiplexer select
@@ -63,8 +77,8 @@ xinv4n mux4b mux4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpass2n ibn mux2 gate2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns
 xpass2p ibn mux2b gate2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
 xoff2 gate2 mux2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
-xpass4n ibn mux4 gate4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns
-xpass4p ibn mux4b gate4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
+xpass4n ibn mux4 gate4 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns at ss, 85 C
+xpass4p ibn mux4b gate4 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
 xoff4 gate4 mux4b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
 
 * Clock-present detector. The divider's clock is AC-coupled, so a few ns

@@ -179,6 +179,13 @@ Prescaler clock beside the idle multiplexer pair
 Prescaler stage too slow for 5 GHz at ss_hot
    The prescaler's stage first copied stage 1 at half its pair width (1 kΩ loads, 500 µA). Behind the prescaler's 220 fF couplings its outputs swung 0.27 V at ss_hot and 4fLO of 5 GHz, and the prescaler stopped dividing (10 nV of gate fundamental at 1.25 GHz LO, ``lo_phase_div4 --corner ss_hot --at flo=1.25e9``). With 500 Ω loads, 1 mA and stage 1's pair size it gives 1.242 V there, 1.248 V at ss_cold and 1.517 V at ff_hot.
 
+Divider at rest in divide-by-four mode at ss, 85 °C and 1.08 V with bcs loads
+   At that crossing the divider never left the rest that lo_hold puts it in, and did not divide from a start in ÷4 mode either: demod_div4 read −119.9 dB at 1.2 GHz LO and mode_change_div4 1.9·10⁻⁷ V of gate fundamental after the change, against 0.92 V in ÷2 mode before it (``signoff sim signoff/crossings.toml demod_div4`` and ``mode_change_div4``, ``--corner ss_hot_bcs --at flo=1.2e9``). In the LO chain alone (copies of the lo_phase_div4 deck, started in ÷4 mode or released from lo_hold at 15 ns) the prescaler's latches swung 0.60 V peak to peak differential at 4.8 GHz, the multiplexer's second input, a 16/0.13 µm pair driven straight from them, gave 0.58 V, and the divider's clock gates 0.49 V, against 0.64 to 0.74 V in ÷2 mode at the same corner and 0.63 V in ÷4 mode with wcs loads. With that clock the balanced state of the tail-less latches is stable. At 2.8 GHz the prescaler itself stayed balanced. A larger prescaler clock (stage 1b at 1.5 mA or 220 fF couplings at 390 fF) left the divider's clock at 0.49 to 0.55 V, since the latches are too slow at 4.8 GHz for more swing, and a 32/0.13 µm multiplexer pair loaded the prescaler down to 0.48 V; the divider divided only from about 0.66 V.
+
+   Fix: stage 1c, a 1 kΩ stage at 600 µA with a 16/0.13 µm pair, between the prescaler and the multiplexer's second input, which went to 24/0.13 µm for the stage's lower common mode, and stage 1b at 1.5 mA, so that the prescaler starts at 2.8 GHz. The divider's clock then reads 0.75 to 0.78 V at 1.2 GHz LO at that crossing with and without five mismatch samples, and the chain divides from the release at 0.35 to 1.25 GHz LO at every locked corner and crossing. The wider idle pair costs 1 to 2 % of the divider's clock in ÷2 mode and 1.3 mV of gate fundamental at ss_hot and 2.5 GHz LO.
+
+   The mode change then brought the gates to full swing only 14.5 ns after the release, which read 0.97 V over 10 to 35 ns after it. The ÷4 tail's 0.7 pF gate took its charge from the converter's 50 µA reference (0.35 V on the gate 1 ns after the release, 0.6 V after 15 ns), and the multiplexer's outputs, which fall by 0.27 V when the tail comes on, carried the step through the divider's couplings onto its clock gates, whose common mode fell from 0.56 V to 0.44 V and took about 10 ns to come back through the divider's 50 µA reference. A transmission gate four times as wide alone made it slower (16.4 ns), and a 750 Ω load on each multiplexer output while lo_hold is high, to hold its common mode, made it slower again (16 to 19 ns). A 3 pF reservoir on the converter's reference and another on the divider's, with the wider transmission gate, bring the gates up about 4 ns sooner in the chain alone, and mode_change_div4 reads 1.190 V there. The reservoirs add about 4,200 µm².
+
 Whole-circuit run with d_cosim inside
    The mode-change bench first ran the control block's synthesized netlist through d_cosim inside the whole-circuit transient. At ss, −40 °C, 1.32 V that run took 23 CPU-minutes for 550 ns with 20 ps steps, and with gear integration it had not finished after 30 minutes. The first 100 ns of the whole circuit took 160 s of CPU with the control nets tied, 310 s with d_cosim under Icarus and 255 s under Verilator (working copies of the deck, one run each on a shared machine). Any XSPICE event-driven instance changes ngspice's step control: the nominal lo_phase deck at tt rejected 427 time points alone, and 2,849 to 2,874 with a digital inverter added between an input bridge, an output bridge or both, at about twice the CPU time. The control block's only inputs are clk, rst_n and div4, so its outputs do not depend on the analog circuit. The bench (``tinsel_iq/mode_change.py``) now runs the synthesized netlist through d_cosim on the same stimulus first and replays its four outputs into the whole circuit as piecewise-linear sources. The run with d_cosim inside stays as the bench mode_change_cosim, outside CI.
 
