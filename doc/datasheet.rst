@@ -190,11 +190,11 @@ The LO chain is a level converter, a CML divide-by-two and four drivers. The lev
      - 0.60
    * - chain
      - 8.85 mA
-     - 0.86 (the 30 samples: 1.09)
+     - 0.86 (the 30 samples: 0.998)
 
-The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``) on the latch with its earlier 6/0.13 µm hold pair, and the 30 samples are those of the clean-clone CI run with the ÷4 path (``.ci/run`` on commit "mode_change checks that its include names the image before pointing it at the run folder; pending, datasheet and README name the LO phase rise as a sample redraw"). The currents are from the supply bench below. The chain's nominal error at tt is −0.027°.
+The stage sigmas are the per-stage budget of the design note LO quadrature phase over mismatch, from one-device perturbation runs at tt (``make lo-budget``) on the latch with its earlier 6/0.13 µm hold pair, and the 30 samples are those of the clean-clone CI run named in the README.
 
-The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of −0.15° and a sigma of 1.09°, so −3.42° at mean − 3 sigma and +3.13° at mean + 3 sigma against ±2°, in the lo_phase row of that clean-clone CI run (``signoff run signoff/tinsel_iq.toml``, which runs ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). The mean and sigma are taken from its two 3-sigma figures. The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
+The LO quadrature phase error at 3 sigma of mismatch does not meet its row. Over 30 samples at tt and 2.4 GHz LO it reads a mean of +0.03° and a sigma of 0.998°, so −2.96° at mean − 3 sigma and +3.02° at mean + 3 sigma against ±2° (lo_phase row of the clean-clone CI run named in the README, ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --samples 30``). Devices added to the chain redraw these samples without changing its per-stage budget (design note LO quadrature phase over mismatch, Sample redraws from added devices). The divider's clock devices and the drivers' first stage carry most of it, and the design note gives the attempts and what closing the row would take.
 
 .. image:: curves/lo_phase_mismatch.png
    :alt: LO phase error of each of the 30 mismatch samples at tt and 2.4 GHz LO
@@ -206,7 +206,7 @@ The divider comes to rest while 2fLO is stopped. Its clock is AC-coupled, so wit
 Modes and control
 -----------------
 
-A control block sets the LO chain's division mode. In ÷2 mode (div4 low, the state after reset, which every other figure of this datasheet judges) lo2p/lo2n carry 2fLO, as above. In ÷4 mode they carry 4fLO, 1.4 to 5.0 GHz, for LO from 0.35 to 1.25 GHz. A CML prescaler of two of the divider's latches then divides the 4fLO by two on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. The prescaler takes its clock from a stage of its own on the level converter's input gates, which replaces stage 1 in ÷4 mode, and its output drives the second input of the converter's last stage, which is the multiplexer. Each input of the multiplexer has its own tail, which a transmission gate connects to the reference or holds off, so neither mode has an added device in its signal path. In ÷2 mode the prescaler's clock devices and its stage are off.
+A control block sets the LO chain's division mode. In ÷2 mode (div4 low, the state after reset, which every other figure of this datasheet judges) lo2p/lo2n carry 2fLO, as above. In ÷4 mode they carry 4fLO, 1.4 to 5.0 GHz, for LO from 0.35 to 1.25 GHz. A CML prescaler of two of the divider's latches then divides the 4fLO by two on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. The prescaler takes its clock from a stage of its own on the level converter's input gates (stage 1b, 500 Ω loads at 1.5 mA), which replaces stage 1 in ÷4 mode. At 5 GHz the prescaler's latches swing only about 0.3 V a side at ss, 85 °C with bcs passives, so their output passes a second stage of its own (stage 1c, 1 kΩ loads at 600 µA) into the second input of the converter's last stage, which is the multiplexer. Each input of the multiplexer has its own tail, which a transmission gate connects to the reference or holds off, so neither mode has an added device in its signal path. In ÷2 mode the prescaler's clock devices and both of its stages are off. The tail-less latches need their clock's full swing and common mode to leave the rest that lo_hold puts them in, so the level converter's reference and the divider's clock bias each hold a 3 pF reservoir against the charge that a multiplexer tail and the step of the multiplexer's outputs draw when lo_hold falls.
 
 The control block is synchronous logic of 13 flip-flops in the kit's sg13g2 standard cells at vdd (rtl/control.sv), clocked by the host. Its outputs drive the LO chain straight from flip-flops.
 
@@ -257,16 +257,18 @@ A change of div4 runs one sequence. Counted in rising edges of clk:
      - 40 ns later
    * - switch gates at 90 % of their swing
      - 
-     - 3.2 to 4.3 ns after the release into ÷4 mode, 8.4 to 9.7 ns into ÷2 mode (mode_change at ss and ff, −40 °C, 1.32 V)
+     - 3.2 to 4.3 ns after the release into ÷4 mode, 8.4 to 9.7 ns into ÷2 mode (mode_change at ss and ff, −40 °C, 1.32 V, on the chain before stage 1c and the bias reservoirs); 10.6 ns into ÷4 mode at ss, 85 °C, 1.08 V with bcs passives (below)
 
 A div4 change during a sequence is taken up after it ends. A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start of every run, and a reset that arrives in ÷4 mode is a frequency step without a rest. The release of rst_n passes two flip-flops, and the block acts from the third edge after it. Under a reset in ÷4 mode mux_div2 rises 20 to 44 ps before mux_div4 falls (static timing of the routed block), which briefly adds the two inputs of the multiplexer.
 
-The whole circuit with the control block acting is the mode_change bench (``signoff sim signoff/crossings.toml mode_change``): 2fLO runs at 4.8 GHz throughout, so the LO is 2.4 GHz in ÷2 mode and 1.2 GHz in ÷4 mode, and an RF tone sits 50 MHz above each. Reset is released with div4 high, so a ÷2 to ÷4 change follows at once, div4 then falls and rises again, and a reset comes in ÷4 mode, in 475 ns with a 50 MHz control clock. The control block's outputs come from d_cosim of its synthesized netlist under Icarus on the same stimulus and are replayed into the whole-circuit transient, since the block has no input from the analog part. The largest gate-source voltage of any switch over the run is 1.236 V at ss, −40 °C, 1.32 V and 1.132 V at ff, −40 °C, 1.32 V (gate_vgs_mode row, at most 1.65 V). The divider's I output 1 ns into each of the three stops reads +45, +50 and −45 mV at ss and −147, −11 and −147 mV at ff, so the run stops it in both of its states at ss and in one at ff; the quench then takes both outputs down within about 4 ns. lo_restart stops it in each state at both corners. The I output's 50 MHz tone reads 9.1 mV before the first change, 22.4 mV in ÷4 mode after it, 6.4 mV 11 ns after the return to ÷2 and 9.8 mV after the reset at ss (9.1, 20.6, 4.8 and 8.8 mV at ff); the gain from the source EMF is lower at 2.4 GHz because of the Gm input capacitance (Conversion gain). An earlier 550 ns version of the deck read 1.2536 V at ss, −40 °C, 1.32 V replayed and 1.2538 V with d_cosim inside the whole-circuit transient (``make mode-cosim`` runs the latter).
+The whole circuit with the control block acting is the mode_change bench (``signoff sim signoff/crossings.toml mode_change``): 2fLO runs at 4.8 GHz throughout, so the LO is 2.4 GHz in ÷2 mode and 1.2 GHz in ÷4 mode, and an RF tone sits 50 MHz above each. Reset is released with div4 high, so a ÷2 to ÷4 change follows at once, div4 then falls and rises again, and a reset comes in ÷4 mode, in 475 ns with a 50 MHz control clock. The control block's outputs come from d_cosim of its synthesized netlist under Icarus on the same stimulus and are replayed into the whole-circuit transient, since the block has no input from the analog part. The largest gate-source voltage of any switch over the run is 1.235 V at ss, −40 °C, 1.32 V and 1.128 V at ff, −40 °C, 1.32 V (gate_vgs_mode row, at most 1.65 V). The divider's I output 1 ns into each of the three stops reads +35, −8 and +36 mV at ss and +159, +179 and +162 mV at ff, so the run stops it in both of its states at ss and in one at ff; the quench then takes both outputs down within about 4 ns. lo_restart stops it in each state at both corners. The I output's 50 MHz tone reads 9.1 mV before the first change, 22.4 mV in ÷4 mode after it, 10.3 mV 11 ns after the return to ÷2 and 10.0 mV after the reset at ss (9.0, 23.2, 11.6 and 7.6 mV at ff; figures of the clean-clone CI run named in the README); the gain from the source EMF is lower at 2.4 GHz because of the Gm input capacitance (Conversion gain). An earlier 550 ns version of the deck read 1.2536 V at ss, −40 °C, 1.32 V replayed and 1.2538 V with d_cosim inside the whole-circuit transient (``make mode-cosim`` runs the latter).
+
+At ss, 85 °C, 1.08 V with bcs passives the crossings hold ÷4 mode in two more rows (signoff/crossings.toml). demod_div4, started in ÷4 mode at 1.2 GHz LO, gives 31.25 dB (gain_div4, at least 28 dB). The mode_change_div4 bench releases reset with div4 low, so the chain starts in ÷2 mode, and raises div4 at 43 ns, so that the control block holds lo_hold over 111 to 191 ns, with 4fLO at 4.8 GHz throughout. The differential gate voltage then has 1.190 V of fundamental at 1.2 GHz LO over 10 to 35 ns after the release (lo_div4_mode, at least 1.1 V), against 0.895 V at 2.4 GHz LO before the change. This is the slowest restart of the chain: in the LO chain alone at that corner and 1.2 GHz LO (a copy of the lo_phase_div4 deck released from lo_hold at 15 ns) the gates reach full swing 10.6 ns after the release.
 
 .. image:: curves/mode_change.png
    :alt: lo_hold, pre_on, the I switch gates and the I output across the mode changes and the reset
 
-Rows of the ÷4 mode (signoff/tinsel_iq.toml), from single runs at each corner (``signoff sim signoff/tinsel_iq.toml BENCH --corner C --at flo=F --samples 0``) and the 30 samples at tt:
+Rows of the ÷4 mode (signoff/tinsel_iq.toml), from the clean-clone CI run named in the README, except the phase without mismatch, which is from ``signoff sim signoff/tinsel_iq.toml lo_phase_div4 --corner tt --at flo=1.2e9 --samples 0``:
 
 .. list-table::
    :header-rows: 1
@@ -276,23 +278,23 @@ Rows of the ÷4 mode (signoff/tinsel_iq.toml), from single runs at each corner (
      - Other corners
      - Limit
    * - gain_div4, 1.2 GHz LO (demod_div4)
-     - 34.35 dB
-     - 32.57 dB (ss_hot)
+     - 34.36 dB
+     - 35.15 dB (ss_cold), 32.54 dB (ss_hot), 33.30 dB (ff_hot)
      - at least 28 dB at every corner
    * - gain_div4_low, 0.45 GHz LO
-     - 
-     - 32.76 dB (ss_hot)
+     - 34.49 dB
+     - 32.75 dB (ss_hot)
      - at least 28 dB at tt and ss_hot; ss_cold and ff_hot by ``make div4-low``
    * - lo_fundamental_div4, 0.35 GHz LO (lo_phase_div4)
      - 1.387 V
-     - 1.254 V (ss_cold), 1.253 V (ss_hot), 1.512 V (ff_hot)
+     - 1.254 V (ss_cold), 1.253 V (ss_hot), 1.513 V (ff_hot)
      - at least 1.1 V
    * - lo_phase_div4, 1.2 GHz LO, 4fLO of 45 % duty, 3 sigma of 30 samples
-     - +0.143° without mismatch
-     - −1.58° and +1.74° (σ 0.553°)
+     - −0.247° without mismatch
+     - −1.58° and +1.16° (mean −0.21°, σ 0.456°)
      - within ±2°
 
-The ÷4 path removes most of the phase error that an input duty error gives. At tt without mismatch the ÷4 mode at 1.2 GHz LO reads +0.127°, +0.143° and +0.155° with a 4fLO of 50, 45 and 40 % duty. The ÷2 mode at 2.4 GHz LO reads −0.036°, +0.037° and +0.370° with a 2fLO of 50, 49 and 45 % duty (``make lo-duty`` for 49 %). The level converter's AC couplings and its limiting stages already take most of a duty error out of the ÷2 path, which shows at the divider's clock gates as 49.75 % for a 49 % input.
+The ÷4 path removes most of the phase error that an input duty error gives. At tt without mismatch the ÷4 mode at 1.2 GHz LO reads −0.289°, −0.247° and −0.203° with a 4fLO of 50, 45 and 40 % duty. The ÷2 mode at 2.4 GHz LO reads −0.052°, +0.022° and +0.348° with a 2fLO of 50, 49 and 45 % duty (``signoff sim signoff/tinsel_iq.toml lo_phase_div4 --corner tt --at flo=1.2e9 --samples 0`` and ``lo_phase --at flo=2.4e9``, and copies of their decks with the duty changed; ``make lo-duty`` gives 49 %). The level converter's AC couplings and its limiting stages already take most of a duty error out of the ÷2 path, which shows at the divider's clock gates as 49.74 % for a 49 % input. In ÷4 mode the LO chain draws 11.05 mA at tt and 1.2 GHz LO (idd_ma of the same lo_phase_div4 run), of which stages 1b and 1c are set to 2.1 mA.
 
 The routed control block, by the kit's stock OpenROAD flow (``flow/run_flow.sh``, flow_bench) at 50 MHz with a 5 % derate, covers 1,105 µm² of cells on a 100 µm by 100 µm die, with no routing violations.
 
@@ -368,8 +370,8 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
      - 5,300 µm²
    * - replica
      - 5,000 µm²
-   * - level converter and divider
-     - 3,300 µm²
+   * - level converter, prescaler and divider, with the two 3 pF bias reservoirs
+     - 9,300 µm²
    * - total
      - about 0.22 mm²
 
@@ -379,4 +381,4 @@ The drawn core (both Gm and both quads) covers 16,444 µm² (``make core-gds``, 
 Open items
 ----------
 
-The LO quadrature phase error row is not met (−3.42° and +3.13° at mean ∓ 3 sigma over 30 samples at tt, against ±2°, in the clean-clone CI run with the ÷4 path) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. Devices added to the chain redraw the mismatch samples without changing the circuit's spread (design note LO quadrature phase over mismatch, Sample redraws from added devices). The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The gain steps are not yet built.
+The LO quadrature phase error row is not met (−2.96° and +3.02° at mean ∓ 3 sigma over 30 samples at tt, against ±2°, in the clean-clone CI run named in the README) after three recorded attempts of the redesigned chain, and stands in ``signoff/pending`` with its figure. Devices added to the chain redraw the mismatch samples without changing the circuit's spread (design note LO quadrature phase over mismatch, Sample redraws from added devices). The level converter's share of the LO phase budget is met in degrees (0.137° against 0.16°). The gain steps are not yet built. In ÷2 mode at ss, 85 °C, 1.08 V with bcs passives and 2.5 GHz LO the gate fundamental is 0.603 V (the lo_phase deck run by ``signoff sim`` with that corner added to its configuration), against the 1.1 V that the lo_fundamental row holds at the locked corners; the divider divides and the crossings' gain row holds there at 2.4 GHz LO, but no row holds the gate fundamental at the crossings, and it stands in ``signoff/pending``.

@@ -235,8 +235,8 @@ After every row but the LO phase was met, the plan gave the LO chain a current a
      - the control block's Icarus bench
      - Not yet built.
    * - R20
-     - At ss, 85 °C, 1.08 V with bcs passives the prescaler half switches the multiplexer, and the divider stays at rest in ÷4 mode.
+     - At ss, 85 °C, 1.08 V, bcs passives, the prescaler half switches the multiplexer and the divider rests in ÷4 mode.
      - blocks ÷4 mode
      - Stage 1c after the prescaler, bias reservoirs
      - gain_div4, lo_div4_mode (crossings)
-     - Met, 31.25 dB and 1.190 V
+     - Met: 31.25 dB, 1.190 V

@@ -323,4 +323,4 @@ Closing the row needs the divider's clock term and the driver's first stage each
 Sample redraws from added devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the divider's rest quench the same 30 seeds read −3.38° and +3.08° (sigma 1.076°) where the chain before it read sigma 0.870°. The rise is a redraw of the samples, not a change of the circuit. Each sample is one random stream of the kit's mismatch models (four values for each MOS instance, three for each rppd, one for each cap_cmim), taken in the order in which ngspice expands the instances, so every device added to the level converter or the divider gives the devices after it new draws. The old chain with the same 16 devices added but tied to vss read −3.36° and +3.07°, and its samples match the new chain's within 0.019° (phase correlation 1.000), while the old and new chains' samples are uncorrelated (0.017). The per-stage budget of the divider and the converter reads 0.692° before and 0.693° after, with every detector and quench term below 0.001°, and the drivers' first stage 0.452° and 0.460°. A variance ratio of 1.53 on 29 and 29 degrees of freedom is within sampling (two-sided p of 0.26); 30 samples place sigma within 0.78 to 1.21 times its true value nine times in ten. The runs are ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 30`` on both chains, the dummy-device decks run seed by seed with the same ngspice, and ``python3 -m tinsel_iq.lo_budget`` on each nominal run with ``--devices 'xdivider.*' 'xconverter.*'``. The divide-by-four path adds devices ahead of the drivers again, so its samples are another draw of the same statistic. They read −3.42° and +3.13° at mean ∓ 3 sigma (sigma 1.09°) in the clean-clone CI run with that path, the figure of the circuit as it stands.
+With the divider's rest quench the same 30 seeds read −3.38° and +3.08° (sigma 1.076°) where the chain before it read sigma 0.870°. The rise is a redraw of the samples, not a change of the circuit. Each sample is one random stream of the kit's mismatch models (four values for each MOS instance, three for each rppd, one for each cap_cmim), taken in the order in which ngspice expands the instances, so every device added to the level converter or the divider gives the devices after it new draws. The old chain with the same 16 devices added but tied to vss read −3.36° and +3.07°, and its samples match the new chain's within 0.019° (phase correlation 1.000), while the old and new chains' samples are uncorrelated (0.017). The per-stage budget of the divider and the converter reads 0.692° before and 0.693° after, with every detector and quench term below 0.001°, and the drivers' first stage 0.452° and 0.460°. A variance ratio of 1.53 on 29 and 29 degrees of freedom is within sampling (two-sided p of 0.26); 30 samples place sigma within 0.78 to 1.21 times its true value nine times in ten. The runs are ``signoff sim signoff/tinsel_iq.toml lo_phase --corner tt --at flo=2.4e9 --samples 30`` on both chains, the dummy-device decks run seed by seed with the same ngspice, and ``python3 -m tinsel_iq.lo_budget`` on each nominal run with ``--devices 'xdivider.*' 'xconverter.*'``. The divide-by-four path adds devices ahead of the drivers again, so its samples are another draw of the same statistic. They read −3.42° and +3.13° at mean ∓ 3 sigma (sigma 1.09°) in the clean-clone CI run with that path. Its second stage and the bias reservoirs, added for ÷4 mode at ss, 85 °C, 1.08 V with bcs passives, redraw them again, and the circuit as it stands reads −2.96° and +3.02° (sigma 0.998°, mean +0.03°) in the clean-clone CI run named in the README.

@@ -31,20 +31,20 @@ With RF above LO, outi is 90° ahead of outq, so that I + jQ holds the wanted ch
 
 ## Modes and control
 
-In ÷2 mode (div4 low, the state after reset) lo2p/lo2n carry 2fLO. In ÷4 mode they carry 4fLO, and a CML prescaler of two of the divider's latches, behind a level-converter stage of its own, feeds the divider through the converter's last stage, which is a two-input multiplexer. The prescaler divides on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. A control block in the kit's standard cells (rtl/control.sv, 13 flip-flops) synchronises div4 and rst_n with two flip-flops each and runs a change of mode as one sequence, counted in rising edges of clk:
+In ÷2 mode (div4 low, the state after reset) lo2p/lo2n carry 2fLO. In ÷4 mode they carry 4fLO, and a CML prescaler of two of the divider's latches, behind a level-converter stage of its own, feeds the divider through a second converter stage, which restores the prescaler's swing, and the converter's last stage, which is a two-input multiplexer. The prescaler divides on one clock edge, so the divider's clock has half duty whatever the duty of the 4fLO input. A control block in the kit's standard cells (rtl/control.sv, 13 flip-flops) synchronises div4 and rst_n with two flip-flops each and runs a change of mode as one sequence, counted in rising edges of clk:
 
 | Step | Edge | At 50 MHz |
 |---|---|---|
 | lo_hold rises and both multiplexer tails go off, which stops the divider's clock and closes its quench loads | third edge after div4 changes | 40 to 60 ns after the change |
 | the prescaler is switched on or off (pre_on) | two edges later | 40 ns later |
 | the new mode's multiplexer tail goes on and lo_hold falls | two edges later | 40 ns later |
-| the switch gates reach 90 % of their swing | | within 4.3 ns (into ÷4) and 9.7 ns (into ÷2) of the release, mode_change bench at ss and ff, −40 °C, 1.32 V |
+| the switch gates reach 90 % of their swing | | within 4.3 ns (into ÷4) and 9.7 ns (into ÷2) of the release, mode_change bench at ss and ff, −40 °C, 1.32 V, on the chain before its second ÷4 stage and bias reservoirs; full swing 10.6 ns after the release into ÷4 at ss, 85 °C, 1.08 V with bcs passives (LO chain alone, datasheet, Modes and control) |
 
 A low rst_n sets ÷2 mode at once with lo_hold low, so the LO runs from the start, and the block acts from the third edge after rst_n rises. Every binding row judges the circuit with the control nets at their reset values. The block's own bench, its OpenROAD flow and a whole-circuit mode-change bench are in signoff/tinsel_iq.toml and signoff/crossings.toml; the datasheet (Modes and control) holds the sequence, the ÷4 rows and the routed block's slack and area.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-24 (`make test`, which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml, on commit "Wider latch hold pair, so the divider holds at 0.9 GHz LO at ss, 85 C, 1.08 V with bcs loads"). The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. "Model" is an estimate of the Python model from .noise block runs on the merged core. The datasheet (doc/datasheet.rst) holds every row at every corner and crossing, with the main curves.
+Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-25 (`make test`, which ran `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tinsel_iq.toml, on commit "Divide-by-four mode at ss, 85 C, 1.08 V with bcs passives: stage 1c between the prescaler and the multiplexer, stage 1b at 1.5 mA, bias reservoirs; gain_div4 and lo_div4_mode met at that crossing"). The locked corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C, wcs passives), ss_hot (1.08 V, 85 °C, wcs passives) and ff_hot (1.32 V, 85 °C, bcs passives). The worst column is the worst corner, and mismatch rows take 30 fixed-seed samples at tt. The netlist column says where the core came from: "merged" is the drawn core extracted by Magic with its fingers merged (layout/merge_fingers.py), the other blocks being schematics with the kit's estimated wire loads between them, and "Magic" is Magic's own finger-by-finger extraction. "Model" is an estimate of the Python model from .noise block runs on the merged core. The datasheet (doc/datasheet.rst) holds every row at every corner and crossing, with the main curves.
 
 | Figure | tt | Worst | Limit | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -52,37 +52,33 @@ Every figure below comes from the clean-clone run of `.ci/run` of 2026-12-24 (`m
 | conversion gain, 0.9 GHz LO | 34.4 dB | 32.6 dB (ss_hot) | at least 28 dB | demod | merged |
 | input noise at 5 MHz IF, 2.4 GHz LO, DSB, without the source | 1.11 nV/√Hz | 1.51 nV/√Hz (ss_hot) | at most 6 nV/√Hz | model_noise | model |
 | flicker corner, 2.4 GHz LO | 34.1 kHz | 40.3 kHz (ss_hot) | at most 100 kHz | model_noise | model |
-| model gain against the transistors, 2.4 GHz LO | 0.22 dB | 0.61 dB (ss_cold) | at most 1 dB | model_gain | model, merged |
-| I/Q gain imbalance, 2.4 GHz LO | −0.014 dB | −0.082 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
+| model gain against the transistors, 2.4 GHz LO | 0.23 dB | 0.65 dB (ss_cold) | at most 1 dB | model_gain | model, merged |
+| I/Q gain imbalance, 2.4 GHz LO | −0.012 dB | −0.068 dB (ss_hot) | at most 0.2 dB (stretch) | demod | merged |
 | the same at 3 sigma of mismatch, held-phase .ac estimate | | 0.194 dB | at most 0.2 dB (stretch) | iq_balance | merged |
 | supply power, 2.4 GHz LO | 31.4 mW | | at most 35 mW (tt) | demod | merged |
-| largest signed switch DC current, share of the Gm branch | 0.24 % | 0.33 % (ss_cold) | at most 5 % | switch_dc | merged |
-| the same at 3 sigma of mismatch | | 1.03 % | at most 5 % | switch_dc | merged |
-| LO quadrature phase error at 3 sigma of mismatch | | −3.42° and +3.13° (not met, clean-clone run with the ÷4 path, below) | within ±2° | lo_phase | merged |
-| fundamental of the differential gate voltage, 2.5 GHz LO | 1.36 V | 1.17 V (ss_hot) | at least 1.1 V | lo_phase | merged |
+| largest signed switch DC current, share of the Gm branch | 0.25 % | 0.34 % (ss_cold) | at most 5 % | switch_dc | merged |
+| the same at 3 sigma of mismatch | | 1.05 % | at most 5 % | switch_dc | merged |
+| LO quadrature phase error at 3 sigma of mismatch | | −2.96° and +3.02° (not met) | within ±2° | lo_phase | merged |
+| fundamental of the differential gate voltage, 2.5 GHz LO | 1.36 V | 1.16 V (ss_hot) | at least 1.1 V | lo_phase | merged |
 | TIA differential loop phase margin | 66.8° | 63.4° (ff_hot) | at least 55° | tia_loop | merged |
 | TIA common-mode loop phase margin | 64.9° | 64.9° (tt) | at least 55° | tia_loop | merged |
 | Gm common-mode loop phase margin | 69.8° | 69.8° (tt) | at least 55° | gm_loop | merged |
 | Cpar, total capacitance of one Gm output node | 285.7 fF | 291.6 fF (ss_hot) | at most 300 fF | core (core configuration) | Magic |
 | the same on the merged netlist | 285.6 fF | 291.6 fF (ss_hot) | at most 300 fF | core | merged |
 | Gm output CM with the LO stopped, from vcm | 3.3 mV | 7.8 mV (ss_cold) | at most 50 mV | core | merged |
-| power-up settling of the Gm and TIA CMs | 378 ns | 534 ns (ss_hot) | at most 1000 ns | powerup | merged |
+| power-up settling of the Gm and TIA CMs | 380 ns | 535 ns (ss_hot) | at most 1000 ns | powerup | merged |
 | op-amp input noise at 5 MHz | 3.2 nV/√Hz | 3.8 nV/√Hz (ss_hot) | at most 4 nV/√Hz | opamp | schematic |
 | op-amp input noise at 100 kHz | 5.1 nV/√Hz | 5.8 nV/√Hz (ss_hot) | at most 6 nV/√Hz | opamp | schematic |
 
-Cpar is met with 8.4 fF to spare at ss_hot, since the Gm's PMOS cascode is 130 µm wide. Most of it is the capacitance of the Gm and switch devices, and the extracted wiring capacitors on each Gm output sum to about 14 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist; clean-clone CI run of commit "The opened demodulator carries the detector's idle net like the top level") the gain is at least 30.5 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.25 %, and the phase margins at least 65.5° (DM), 61.2° (CM) and 64.7° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.278 V at ss, −40 °C and 1.32 V, and 1.199 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. While 2fLO is stopped the divider comes to rest: its outputs swing 16 µV over the last 5 ns of each stop at both corners (lo_rest row, at most 10 mV). The drawn core is clean in DRC and LVS and covers 16,444 µm².
+Cpar is met with 8.4 fF to spare at ss_hot, since the Gm's PMOS cascode is 130 µm wide. Most of it is the capacitance of the Gm and switch devices, and the extracted wiring capacitors on each Gm output sum to about 14 fF (Magic's netlist from `make core-netlist`). At the crossings (signoff/crossings.toml, merged netlist, the same run) the gain is at least 30.5 dB (ss, bcs passives, 85 °C, 2.4 GHz LO), the switch DC current at most 0.24 %, and the phase margins at least 65.5° (DM), 61.2° (CM) and 64.7° (Gm CM). The largest switch gate-source voltage in a run that stops 2fLO three times and restarts it is 1.278 V at ss, −40 °C and 1.32 V, and 1.196 V at ff, −40 °C and 1.32 V, within the kit's 1.65 V. While 2fLO is stopped the divider comes to rest: its outputs swing 16 µV over the last 5 ns of each stop at both corners (lo_rest row, at most 10 mV). At ss, 85 °C, 1.08 V with bcs passives the ÷4 mode gives 31.25 dB of gain at 1.2 GHz LO (gain_div4), and after a change from ÷2 into ÷4 mode with the control block acting the switch gates carry 1.190 V of fundamental at 1.2 GHz LO over 10 to 35 ns after lo_hold falls (lo_div4_mode, at least 1.1 V). The drawn core is clean in DRC and LVS and covers 16,444 µm².
 
 The noise rows take the higher of the model's two forms of the op-amp factor, the first-order 2π·fLO·Cpar/gm + 1/(gm·Rf) and the fuller (π/2)·(2π·fLO·Cpar/gm + 1/(gm·Rf) + 1/(gm·rout)), which is the fuller at every corner. A transistor run with a tone in series with one op-amp input gave a factor up to 3 % above the fuller form at 2.4 GHz LO and 13 % above it at 0.9 GHz on the first LO chain (datasheet, Input noise).
 
-The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold). The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
+The LO chain was redesigned within its allowance of 11 mA: a level converter whose last stage is the multiplexer of the divide-by-four path, tail-less latches with larger clock devices biased above threshold, and drivers whose devices are separate finger instances. It draws 8.85 mA at tt and 2.4 GHz LO (`make supply`), and its per-stage budget (`make lo-budget`) gives 0.86° of sigma: level converter 0.137°, divider 0.61°, drivers 0.60°. `make lo-band` records the phase at both band edges (−0.73° and +0.64° at 0.7 GHz LO, −2.89° at 2.5 GHz LO, 30 samples at tt) and the gate fundamental with a 0.7 GHz clock (1.387 V at tt, 1.254 V at ss_cold), on the chain before the ÷4 path's second stage and the bias reservoirs; it was not rerun since. The design note LO quadrature phase over mismatch holds the variants, the three attempts and the budget.
 
-The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 17 of 18 rows met and both faults caught. That row is not met after three recorded attempts of the redesigned chain. The later clean-clone run of commit "The opened demodulator carries the detector's idle net like the top level", with the divider's rest quench, gave the same verdicts with the crossings' new lo_rest row met and the lo_fundamental row 1.163 V at ss_hot. The rows of the table above were not regenerated from that run, except the LO phase row, which gives the figures of the clean-clone run with the ÷4 path below. The added devices of the quench and of the ÷4 path redraw the mismatch samples (design note LO quadrature phase over mismatch, Sample redraws from added devices). The LO phase row stands in signoff/pending, which `make test` prints, and a release is not signed off while it does.
+The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 27 of 28 rows met and its 3 faults caught. That row is not met after three recorded attempts of the redesigned chain and stands in signoff/pending, which `make test` prints, so a release is not signed off while it does. Devices added to the chain redraw its mismatch samples without a change of its per-stage budget (design note LO quadrature phase over mismatch, Sample redraws from added devices). The pending list also holds the gain steps, which are not built, and the gate fundamental in ÷2 mode at ss, 85 °C, 1.08 V with bcs passives and 2.5 GHz LO, 0.603 V against the 1.1 V that the lo_fundamental row holds at the locked corners, which no row holds at the crossings.
 
-CI (`.ci/run`, which runs `make test`) passed on that clean clone with an empty HOME on this 8-core machine: pytest 202 passed and the verdicts above, in 21.7 minutes and 128 CPU-minutes in all (user time), within the 150 CPU-minutes that the plan allows. The later run with the rest quench also exited 0 (pytest 202 passed) but took 24.0 minutes and 161 CPU-minutes, past the 150. A third clean-clone run, of commit "Level converter comment names the quench loads; failure note names its runs; datasheet drops two figures from working copies", with nothing else running, gave the same verdicts and figures in 23.1 minutes and 149.98 CPU-minutes of user time (0.7 more of system time), inside the 150 by about 1 second. The same circuit has read 131 to 161 CPU-minutes on this machine, and single runs of demod and lo_phase at tt took no more CPU with the quench than without it (185 against 189 s and 53 against 58 s), so the spread is the machine's; CI has almost no margin on this budget. The redesigned drivers carry more device instances, so each whole-circuit run takes longer than with the first chain, whose CI took 95 to 106 CPU-minutes.
-
-The modes were added after those runs. The clean-clone run of `.ci/run` on commit "demod_div4 writes out its 4fLO square as the demod bench does; gain 34.353 dB against 34.35 dB at tt and 1.2 GHz LO" did not pass: the core configuration gave SIGNOFF PASS, and the crossings gave SIGNOFF FAIL because the mode_change bench printed no figure. ngspice lower-cases the netlist, so the control block's image path under the clone's temporary folder, which holds capitals, could not be opened, and the replayed control nets stayed low. `make test` stopped there after 33.2 minutes and 28.5 CPU-minutes, so signoff/tinsel_iq.toml, with the ÷4 rows and the control block's rows, was not run in CI. The bench now names the image from its run folder and fails if lo_hold never rises. In a second clean clone of that fix (a temporary folder with capitals, CI=true, an empty HOME) `signoff run` gave SIGNOFF PASS for the core and for the crossings, with gate_vgs_mode 1.236 V at ss, −40 °C, 1.32 V and 1.131 V at ff, −40 °C, 1.32 V; the three configurations ran side by side there, not through `make test`, and signoff/tinsel_iq.toml gave SIGNOFF OPEN: every row met, the ÷4 rows and the control block's logic and flow rows with them, but the pending LO phase row (−3.42° and +3.13° at 3 sigma), and all three faults caught. The ÷4 rows, the mode-change row and the control block's figures in the datasheet (Modes and control) come from single `signoff sim` runs named there, and CI's CPU time with the modes is not yet measured: the benches' step settings were changed to save about 60 CPU-minutes, against about 60 that the modes add.
-
-A third clean clone, of commit "mode_change checks that its include names the image before pointing it at the run folder; pending, datasheet and README name the LO phase rise as a sample redraw", ran `.ci/run` whole with CI=true and an empty HOME: exit 0, pytest 222 passed, SIGNOFF PASS for the core and the crossings, and SIGNOFF OPEN for signoff/tinsel_iq.toml with 27 of 28 rows met, the pending LO phase row at −3.42° and 3 of 3 faults caught. Its ÷4 rows read 32.57 dB of gain at 1.2 GHz LO (ss_hot), 32.76 dB at 0.45 GHz LO (ss_hot), 1.253 V of gate fundamental at 0.35 GHz LO (ss_hot) and −1.57° and +1.74° of LO phase at 3 sigma; the mode change 1.236 V of gate-source voltage at ss, −40 °C, 1.32 V; the control block 0 testbench failures, slack of at least 0.093 ns and 0 routing violations. It took 28.6 minutes and 173.8 CPU-minutes of user time, past the 150 that the plan allows, which stands in signoff/pending as ci_time.
+CI (`.ci/run`, which runs `make test`) exited 0 on that clean clone, in a temporary folder whose name holds capitals, with CI=true and an empty HOME on this 8-core machine: pytest 224 passed and the verdicts above, in 20.7 minutes and 128.8 CPU-minutes of user time (0.5 more of system time), within the 150 CPU-minutes that the plan allows. Earlier clean clones on this machine read between 128 and 174 CPU-minutes, so the margin is not assured.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
