@@ -12,9 +12,9 @@ xlower center vss vss rppd w=0.5u l=30u b=0 ; 15.4 kohm
 xcenter center vss cap_cmim w=10u l=10u ; 150 fF, holds the center against gate kickback
 
 * Tail reference. A multiplexer tail switched on at the end of a mode change
-* takes its gate charge from this node, which the 50 uA alone restores in
-* about 8 ns, so the reservoir holds the node and every tail on it within a
-* few mV.
+* takes its gate charge from this node, which the 50 uA alone restores only
+* over about 8 ns. The reservoir gives that charge, so the node and every tail
+* on it dip less.
 xdiode ibn ibn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xreservoir ibn vss cap_cmim w=45u l=45u ; 3 pF, about four times the gate of a multiplexer tail
 
@@ -77,7 +77,7 @@ xinv4n mux4b mux4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpass2n ibn mux2 gate2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns
 xpass2p ibn mux2b gate2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
 xoff2 gate2 mux2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
-xpass4n ibn mux4 gate4 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; settles the 0.7 pF tail gate within 2 ns at ss, 85 C
+xpass4n ibn mux4 gate4 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; four times the divide-by-two gate, the 0.7 pF tail gate within 2 ns of a stiff reference at ss, 85 C
 xpass4p ibn mux4b gate4 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ; the reference sits near the nmos threshold at ss_cold
 xoff4 gate4 mux4b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail held off
 
