@@ -78,7 +78,7 @@ The LO chain was redesigned within its allowance of 11 mA: a level converter who
 
 The verdicts of this run are SIGNOFF PASS for the core and the crossings and SIGNOFF OPEN for signoff/tinsel_iq.toml, whose only failing row is the LO phase over mismatch, 27 of 28 rows met and its 3 faults caught. That row is not met after three recorded attempts of the redesigned chain and stands in signoff/pending, which `make test` prints, so a release is not signed off while it does. Devices added to the chain redraw its mismatch samples without a change of its per-stage budget (design note LO quadrature phase over mismatch, Sample redraws from added devices). The pending list also holds the gain steps, which are not built, and the gate fundamental in ÷2 mode at ss, 85 °C, 1.08 V with bcs passives and 2.5 GHz LO, 0.603 V against the 1.1 V that the lo_fundamental row holds at the locked corners, which no row holds at the crossings.
 
-CI (`.ci/run`, which runs `make test`) exited 0 on that clean clone, in a temporary folder whose name holds capitals, with CI=true and an empty HOME on this 8-core machine: pytest 224 passed and the verdicts above, in 20.7 minutes and 128.8 CPU-minutes of user time (0.5 more of system time), within the 150 CPU-minutes that the plan allows. A second clean clone, of commit "Level converter comments say what the reservoir and the wider transmission gate do, as the chain-alone runs showed", which changes only documents and comments after it, gave the same verdicts and figures in 23.0 minutes and 147.4 CPU-minutes, with other work on the machine during the first run and none during the second. Clean clones on this machine have read between 128 and 174 CPU-minutes, so the margin to 150 is not assured.
+CI (`.ci/run`, which runs `make test`) exited 0 on that clean clone, in a temporary folder whose name holds capitals, with CI=true and an empty HOME on this 8-core machine: pytest 224 passed and the verdicts above, in 20.7 minutes and 128.8 CPU-minutes of user time (0.5 more of system time), within the 150 CPU-minutes that the plan allows. A second clean clone, of commit "Level converter comments say what the reservoir and the wider transmission gate do, as the chain-alone runs showed", which changes only documents and comments after it, gave the same verdicts and figures in 23.0 minutes and 147.4 CPU-minutes. Clean clones on this machine have read between 128 and 174 CPU-minutes, so the margin to 150 is not assured.
 
 The doc folder holds the datasheet (Datasheet), the design review with the runs that cover its findings (Design review), the headroom at the slow corner (Headroom at ss_cold), the design failures met on the way (Design failures) and the attempts at the LO phase row (LO quadrature phase over mismatch).
 
